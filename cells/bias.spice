@@ -1,0 +1,65 @@
+* Bias generator
+.subckt bias VDD VSS en ib_gm ib_sink ib_cg vref fs
+
+* enable complement
+xmeninv_n enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic inverter
+xmeninv_p enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS width for a mid-rail trip
+
+* constant-gm core
+xm1 n1 n1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 25 uA at the current density of the gm_stage diode (w=1.2u at 50 uA)
+xm2 pg n1 nr VSS sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u $ K = 4 against xm1, four fingers of the xm1 width
+xr1 nr VSS VSS rppd w=1u l=17.2u $ about 4.5 kohm, sets 25 uA and gm = 1/R with K = 4
+xm3 pg pg VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 25 uA at 5 uA/um, long for mirror matching and low leakage
+xm4 n1 pg VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ matches xm3
+xm5 pg en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the PMOS gates at VDD in power-down
+xm6 n1 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the NMOS gates at VSS in power-down
+
+* start-up
+* xr2 is there only to let the start-up current be measured.
+xm7 s pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA copy, overpowers xm8 so s reaches VDD once the core runs
+xm8 s en VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 1 uA at VGS = VDD, the only standing start-up current
+xm9 s en VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds s at VDD in power-down
+xr2 VDD su VSS rppd w=1u l=17.2u $ same geometry as xr1, so its drop over that of xr1 is the start-up share
+xm10 n1 s su VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tens of uA into n1 while s is low
+
+* threshold-referenced sink current
+* The buffer sink takes VGS(xm12)/xr3 instead of the core current, because a
+* constant-gm current falls to 0.6 to 0.75 at ss, -40 C. The rise of VGS at
+* cold outweighs that of the rppd, so the sink stays within 2% of typical there.
+xm11 y pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the threshold reference
+xm12 y x VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ threshold reference, l=0.5u for a VGS that rises at cold
+xr3 x VSS VSS rppd w=0.5u l=44.5u $ about 23 kohm, VGS(xm12)/R gives 21 uA
+xm13 z y VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same current as xm15 to keep the pole at z high
+xm14 z z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ diode of the sink mirror
+xm15 x z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives xr3, 1:1 with xm14
+xc1 y VSS cap_cmim w=12u l=12u $ 0.22 pF dominant pole at y, stable at every corner
+xm16 y enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks y at VSS in power-down
+xm17 z en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks z at VDD in power-down
+
+* outputs
+xm18 ib_gm pg VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 50 uA, 2:1 against xm3
+xm19 ib_cg pg VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA, 0.8:1 against xm3
+xm21 ib_sink z VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 50 uA, 2.5:1 against xm14
+
+* common-mode reference
+* A constant-gm current times an rppd rises with temperature, and the threshold
+* current times an rppd falls with it, so the mix of about 1:5 holds vref within
+* 10 mV of 0.6 V over the corners.
+xm22 vref pg VDD VDD sg13_lv_pmos w=0.25u l=0.5u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ about 2 uA constant-gm share, rises with temperature
+xm23 vref z VDD VDD sg13_lv_pmos w=1.9u l=0.5u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ about 10 uA threshold share, falls with temperature
+xr4 vref VSS VSS rppd w=0.5u l=103u $ about 53 kohm, 0.6 V at 11.5 uA
+
+* fast-start pulse
+* fs = en and not q, so it is low in power-down and ends when r falls through the
+* trip of xm26/xm27.
+xm24 r en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ recharges the delay node while en is low
+xr5 r rb VSS rppd w=0.5u l=168u $ about 87 kohm, with xc2 an RC of about 87 ns
+xm25 rb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ opens the discharge path when en rises
+xc2 r VSS cap_cmim w=25.8u l=25.8u $ 1 pF
+xm26 q r VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trips near VDD/2, about 60 ns after en at tt
+xm27 q r VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS width
+xm28 fsm enb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR pull-up, stacked so twice as wide
+xm29 fs q fsm VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR pull-up
+xm30 fs enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR pull-down
+xm31 fs q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR pull-down
+.ends bias

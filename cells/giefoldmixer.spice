@@ -1,0 +1,82 @@
+* giefoldmixer top level
+.subckt giefoldmixer VDD VSS RFP RFN LOP LON IFP IFN EN MON TCK TDI TLE TRSTN
+
+* weak pull-downs on the test pins
+xpdck TCK VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 2 uA when driven high, holds an open pin at VSS
+xpddi TDI VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpdle TLE VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpdrs TRSTN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* test-word supply header, off while TRSTN is low
+xtrinv trstb TRSTN VDD VSS sg13g2_inv_1
+xheader VDDT trstb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ under 10 mV drop at the test word's peak current
+xcvddt VDDT VSS cap_cmim w=10u l=10u $ 0.15 pF local decoupling of the switched supply
+
+* test-word reset, released only after VDDT is up
+xrrst TRSTN trd VSS rppd w=0.5u l=96u b=0 $ 50 kohm
+xcrst trd VSS cap_cmim w=12u l=12u $ 0.22 pF, about 11 ns with the resistor
+xrstbuf rstn trd VDDT VSS sg13g2_buf_1
+
+* test word
+xctrl VDDT VSS TCK TDI TLE rstn w_mon_en w_gm_on w_sw_on w_lo_on w_gm_off w_sw_off w_lo_hold w_lo_phase ctrl
+
+* always-on record of the first load strobe after TRSTN rises
+xvtie vhi VDD VSS sg13g2_tiehi
+xvalid valid valid_n TLE vhi TRSTN VDD VSS sg13g2_dfrbp_1
+
+* gate the test-word bits, which float while VDDT is off
+xg0 g_mon_en w_mon_en valid VDD VSS sg13g2_and2_1
+xg1 g_gm_on w_gm_on valid VDD VSS sg13g2_and2_1
+xg2 g_sw_on w_sw_on valid VDD VSS sg13g2_and2_1
+xg3 g_lo_on w_lo_on valid VDD VSS sg13g2_and2_1
+xg4 g_gm_off w_gm_off valid VDD VSS sg13g2_and2_1
+xg5 g_sw_off w_sw_off valid VDD VSS sg13g2_and2_1
+xg6 g_lo_hold w_lo_hold valid VDD VSS sg13g2_and2_1
+xg7 g_lo_phase w_lo_phase valid VDD VSS sg13g2_and2_1
+
+* block enables
+xe1 gm_req_n EN g_gm_on VDD VSS sg13g2_nor2_1
+xe2 gm_en gm_req_n g_gm_off VDD VSS sg13g2_nor2_1
+xe3 sw_req_n EN g_sw_on VDD VSS sg13g2_nor2_1
+xe4 sw_en sw_req_n g_sw_off VDD VSS sg13g2_nor2_1
+xe5 lo_req_n EN g_lo_on VDD VSS sg13g2_nor2_1
+xe6 lo_run lo_req_n g_lo_hold VDD VSS sg13g2_nor2_1
+xe7 hold_n g_lo_hold VDD VSS sg13g2_inv_1
+xe8 hold_p g_lo_phase hold_n VDD VSS sg13g2_nor2_1
+xe9 hold_m g_lo_hold g_lo_phase VDD VSS sg13g2_and2_1
+xe10 any_n gm_en sw_en g_mon_en VDD VSS sg13g2_nor3_1
+xe11 bias_en any_n VDD VSS sg13g2_inv_1
+
+* bias
+xbias VDD VSS bias_en ib_gm ib_sink ib_cg vref fs bias
+
+* signal path
+xgm VDD VSS gm_en fs RFP RFN dp dn ib_gm vcas gm_stage
+xtr dp dn VDD sp sn ct transformer
+xcg VDD VSS sw_en ib_cg ib_sink sp sn qp qn ct cg_buffer
+xquad VSS lo_p lo_m qp qn IFP IFN quad
+xload VDD VSS vgl IFP IFN if_load
+xcmfb VDD VSS sw_en IFP IFN vref ib_sink vgl cmfb
+
+* LO buffers
+xlop VDD VSS LOP lo_run hold_p lo_p lo_buffer
+xlon VDD VSS LON lo_run hold_m lo_m lo_buffer
+
+* monitor
+xmon VDD VSS g_mon_en ib_gm vcas MON monitor
+
+* wire loads between blocks
+xwrfp RFP VSS cparasitic c=30f
+xwrfn RFN VSS cparasitic c=30f
+xwlop LOP VSS cparasitic c=30f
+xwlon LON VSS cparasitic c=30f
+xwdp dp VSS cparasitic c=20f
+xwdn dn VSS cparasitic c=20f
+xwsp sp VSS cparasitic c=20f
+xwsn sn VSS cparasitic c=20f
+xwqp qp VSS cparasitic c=10f
+xwqn qn VSS cparasitic c=10f
+xwifp IFP VSS cparasitic c=30f
+xwifn IFN VSS cparasitic c=30f
+xwmon MON VSS cparasitic c=30f
+.ends giefoldmixer

@@ -1,0 +1,20 @@
+* Transconductor replica monitor
+.subckt monitor VDD VSS en vg vcas mon
+
+* enable
+xinvn enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvp enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpass vg en feed VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ connects the gate feed only while selected
+xrf feed g VSS rppd w=0.5u l=19u b=0 $ same 10 kohm feed as the transconductor
+xgoff g enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica off when not selected
+
+* replica at 1:4
+xm1 x g VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one input device at 1:4, 0.25 mA
+xm3 pd vcas x VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ cascode copy
+
+* mirror into the test resistor
+xpd pd pd VDD VDD sg13_lv_pmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ diode, 0.25 mA
+xpm mon pd VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:5, 50 uA into the test resistor
+xpoff pd en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror off when not selected
+xrmon mon VSS VSS rppd w=1u l=38u b=0 $ 10 kohm, about 0.5 V at MON
+.ends monitor

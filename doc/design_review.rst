@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the
+specification and the plan and worked concrete cases through it by hand. A
+second reading of the plan added the cases S1 to S3. Each row gives the failing
+case, its severity, what the design does about it, and the test or run in this
+project that covers it. Where that part is not built yet, the row names the part
+that will bring it, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A transformer sized on the bare drain capacitance (30 to 40 fF) needs
+       hundreds of nH a winding, so the primary drops 0.3 to 0.45 V at 1 mA and
+       the cascode and sink leave saturation at 1.08 V, slow.
+     - serious
+     - A 0.36 pF MIM capacitor on each drain brings the total near 0.41 pF. The
+       sizing routine includes the loaded secondary, prints A_i, drops and
+       swing, and refuses a primary half-winding drop above 30 mV.
+     - ``tests/test_transformer.tcl`` (0.4 pF into 250 ohm, refused 30 fF case,
+       open and shorted secondary, factor of two in C); ``make opcheck
+       CORNER=ss_cold`` prints sink and buffer VDS minus VDSAT and the lowest
+       transconductor drain voltage.
+   * - R2
+     - At 0.4 mA a buffer side the buffer clips near -13 dBm at typical and
+       -15 to -17.5 dBm at slow and cold, where a constant-gm sink current
+       falls. The model had no output limit.
+     - serious
+     - The sink carries 1.2 mA from a reference that does not fall at cold. The
+       model carries the buffer clip and the IF swing limit.
+     - ``bias_block`` prints the sink reference at every corner. The model and
+       its two-tone run are not built yet (pending ``model``).
+   * - R3
+     - Wake-up parts of 60, 50 and 40 ns add up to 150 ns at typical and about
+       175 ns at the slow corners, and a measurement at the last peak outside
+       1 dB reads up to 20 ns early.
+     - serious
+     - Fast-start bypass of the gate feeds, settling time constants of 10 ns or
+       less, and a wake-up time taken at the interpolated entry into the 1 dB
+       band for good.
+     - ``tests/test_measure.tcl`` (rising and falling envelopes of known
+       crossing); ``wakeup`` at ss_cold and ss_hot, recorded in the design
+       notes.
+   * - R4
+     - At 1.32 V, 85 C, fast, the test word's flip-flops leak a large share of
+       the 2 uA limit, and a lone device across the supply adds up to 1 uA.
+     - serious
+     - The test word runs from VDDT behind a PMOS header that TRSTN turns off.
+       Cascode and buffer gates go to VSS in power-down, so every path holds two
+       off devices.
+     - ``powerdown`` at ff_hot with the synthesised test word and the header;
+       ``pd_blocks`` at ff_hot records each block's current.
+   * - R5
+     - A start-up figure of "within 5% of final" passes a core stuck at zero and
+       a start-up that never lets go.
+     - serious
+     - ``bias_start`` judges the core against a forced start at the same corner
+       and fails while the start-up branch carries over 1% of the core current,
+       over an EN step, supply ramps of 100 ns and 100 us, a dip to 0.5 V and ten
+       EN cycles.
+     - ``bias_start`` at every corner. The planted fault that removes the
+       start-up is not built yet (pending).
+   * - R6
+     - At an operating point the self-biased LO buffers put the quad gates at
+       mid-rail, so the stack current collapses and a loop margin read there is
+       too optimistic. Breaking the loop unloads the amplifier.
+     - serious
+     - The LO buffers hold the quad in state A or B. A double-injection probe
+       keeps the loading. The margin is printed only when the held stack current
+       is within 10% of the running average.
+     - ``cmfb_loop`` in both hold states; a common-mode step in transient
+       (``cmfb_step``).
+   * - R7
+     - Open test pins float near mid-rail at the first gates and draw current.
+     - moderate
+     - Weak pull-downs on TCK, TDI, TLE and TRSTN. The first gates sit on VDDT,
+       which is off while TRSTN is low.
+     - ``powerdown`` at ff_hot with the test pins open.
+   * - R8
+     - CI time rests on the run time of whole-circuit transients, which was not
+       known.
+     - moderate
+     - Each whole-circuit run stays under about 5 core-minutes, and benches save
+       only the nodes they measure.
+     - The CPU time of each bench at typical, in the README.
+   * - R9
+     - No failing case, but the monitor cannot see transformer detuning or
+       replica mismatch.
+     - moderate
+     - Replica at 1:4, a two-reading predictor, and the error budget written
+       down.
+     - ``monitor`` at every corner and ``monitor_mismatch`` with 10 samples.
+   * - S1
+     - Wake-up judged against the tail of its own run passes slow settling: a
+       bias filter settling with 1 us leaves the gain 2.2 dB low at the end of a
+       400 ns run and 2.8 dB low at 150 ns, which reads as settled.
+     - serious
+     - The wakeup bench takes its final amplitude from a run of the same circuit
+       at the same corner and RF level that starts from its operating point. The
+       fast-start pulse ends after the bias is valid.
+     - ``wakeup`` (reference run and wake run in one deck).
+   * - S2
+     - The IIP3 row can miss the distortion of buffer and load, because a clip
+       level and a swing limit add no third-order product at -30 dBm.
+     - serious
+     - The model must take small-signal third-order coefficients of the buffer
+       with quad and of the IF load from block simulations at each corner.
+     - Not built yet: the model (pending ``model``).
+   * - S3
+     - TRSTN removes the test word's power, so its reset releases before VDDT is
+       up and the register can power up with gm_off or sw_off set.
+     - serious
+     - The test word's reset is a copy of TRSTN delayed by an RC and buffered
+       from VDDT itself, so it stays low until VDDT is up.
+     - ``trstn_powerup`` on the synthesised netlist with the header.

@@ -1,0 +1,101 @@
+# Figures of the whole-circuit benches
+source [file join [file dirname [info script]] measure.tcl]
+
+set lo_period [expr {1.0 / 2.44e9}]
+set if_freq 25e6
+set rf_freq 2.465e9
+
+# Gain over a window of whole IF and RF periods
+proc window_gain {data from to} {
+    set times [lindex [dict get $data columns] 0]
+    set if_amp [measure::amplitude $times [measure::column $data 1] $::if_freq $from $to]
+    set rf_amp [measure::amplitude $times [measure::column $data 2] $::rf_freq $from $to]
+    puts [format "window %.4g..%.4g s: IF %.6g V, RF %.6g V" $from $to $if_amp $rf_amp]
+    return [list [expr {20.0 * log10($if_amp / $rf_amp)}] $rf_amp]
+}
+
+# Mean of the IF half-period peaks in the last 80 ns
+proc final_amplitude {data en} {
+    set times [lindex [dict get $data columns] 0]
+    lassign [measure::smooth $times [measure::column $data 1] $::lo_period] times values
+    set peaks [measure::envelope $times $values $en $::if_freq]
+    set start [expr {[lindex $times end] - 80e-9}]
+    set sum 0.0
+    set count 0
+    foreach peak $peaks {
+        if {[lindex $peak 0] >= $start} {
+            set sum [expr {$sum + [lindex $peak 1]}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no IF peak in the last 80 ns"
+    }
+    return [expr {$sum / $count}]
+}
+
+# Read a measure from the deck's log; a failed or missing one stops the script
+proc logged {folder name} {
+    set path [file join $folder run.log]
+    if {![file isfile $path]} {
+        error "no log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![measure::finite $value]} {
+        error "the log holds no value of $name"
+    }
+    return $value
+}
+
+proc conversion {folder} {
+    set data [measure::read_data [file join $folder conversion.dat]]
+    measure::figure gain_db [lindex [window_gain $data 100e-9 300e-9] 0]
+}
+
+proc wakeup {folder} {
+    set reference [measure::read_data [file join $folder wakeup_reference.dat]]
+    set final [final_amplitude $reference 0.0]
+    measure::figure final_amp $final
+    measure::figure reference_gain_db [lindex [window_gain $reference 100e-9 300e-9] 0]
+
+    set data [measure::read_data [file join $folder wakeup.dat]]
+    measure::figure settled_gain_db [lindex [window_gain $data 220e-9 420e-9] 0]
+    set result [measure::wake [lindex [dict get $data columns] 0] [measure::column $data 1] \
+        20e-9 $::if_freq final $final smooth $::lo_period]
+    puts [format "%s crossing of the band %.4g..%.4g" [dict get $result edge] \
+        [dict get $result low] [dict get $result high]]
+    measure::figure wake_ns [expr {[dict get $result wake] * 1e9}]
+}
+
+proc monitor {folder} {
+    set data [measure::read_data [file join $folder monitor.dat]]
+    set gain [lindex [window_gain $data 200e-9 400e-9] 0]
+    measure::figure gain_db $gain
+    set vopen [logged $folder mon_open]
+    set vload [logged $folder mon_load]
+    if {[info exists ::env(MONITOR_FIT_OUT)]} {
+        measure::write_fit $::env(MONITOR_FIT_OUT) [measure::fit $vopen $vload $gain] \
+            [list -vopen $vopen -vload $vload -gain $gain]
+        puts "wrote $::env(MONITOR_FIT_OUT)"
+    }
+    set result [measure::predict [measure::read_fit $::monitor_fit] $vopen $vload $gain]
+    measure::figure gain_pred_db [dict get $result gain_pred_db]
+    measure::figure error_db [dict get $result error_db]
+}
+
+set monitor_fit [file normalize [file join [file dirname [info script]] .. signoff monitor_fit.tcl]]
+if {[catch {
+    lassign $argv bench folder
+    if {$folder eq ""} {
+        error "usage: bench_post.tcl BENCH FOLDER"
+    }
+    switch -- $bench {
+        conversion - wakeup - monitor {$bench $folder}
+        default {error "no figures are defined for bench '$bench'"}
+    }
+} message]} {
+    puts stderr "bench_post.tcl: $message"
+    exit 1
+}
