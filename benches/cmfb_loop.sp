@@ -4,8 +4,8 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
 
-* Mixer core with its bias and LO buffers, enabled by tie cells. The loop is opened
-* between the error amplifier output (vga) and the load gates (vgb) for the probe.
+* Mixer core with its bias and LO buffers, enabled by a tie cell. The loop is
+* opened between the error amplifier output (vga) and the load gates (vgb).
 .subckt held_mixer VDD VSS run hold_p hold_m rfp rfn lop lon ifp ifn vga vgb
 xon on VDD VSS sg13g2_tiehi
 xbias VDD VSS on ib_gm ib_sink ib_cg vref fs bias
@@ -19,12 +19,14 @@ xlop VDD VSS lop run hold_p lo_p lo_buffer
 xlon VDD VSS lon run hold_m lo_m lo_buffer
 .ends held_mixer
 
-* supply
+* supply and logic levels
 vdd vdd 0 {vdd}
 xhi hi vdd 0 sg13g2_tiehi
 xlo lo vdd 0 sg13g2_tielo
 
 * state A: LOP chain high, LON chain low
+* vz carries the voltage injection and its current is the one from the load
+* side into the driver side; iz injects current into the load side.
 xa vdd 0 lo hi lo rfpa rfna lopa lona ifpa ifna vgaa vgba held_mixer
 vza vgba vgaa dc 0 ac 0
 iza 0 vgba dc 0 ac 0
@@ -34,14 +36,14 @@ xb vdd 0 lo lo hi rfpb rfnb lopb lonb ifpb ifnb vgab vgbb held_mixer
 vzb vgbb vgab dc 0 ac 0
 izb 0 vgbb dc 0 ac 0
 
-* running reference for the stack current
-xr vdd 0 hi lo lo rfpr rfnr lopr lonr ifpr ifnr vgar vgar held_mixer
+* running copy for the stack current, loop closed
+xr vdd 0 hi lo lo rfpr rfnr lopr lonr ifpr ifnr vgr vgr held_mixer
 vlop losp 0 dc 0 sin(0 0.3 2.44g)
 vlon losn 0 dc 0 sin(0 -0.3 2.44g)
 rlop losp lopr 50
 rlon losn lonr 50
 
-* sources and IF loads, as in the application
+* RF, LO and IF terminations
 rrfpa rfpa 0 50
 rrfna rfna 0 50
 rlopa lopa 0 50
@@ -60,26 +62,24 @@ rifr ifpr ifnr 2k
 cifr ifpr ifnr 0.5p
 
 .control
-* stack current of the running copy, averaged over LO periods after settling
-tran 10p 150n 0 20p
-let stack_run = l.xr.xtr.ls1#branch + l.xr.xtr.ls2#branch
-meas tran stack_avg avg stack_run from=100n to=150n
+* Take the held operating point and both AC runs before the transient, because
+* an op that follows a tran here starts from a wrong solution.
 
-* operating points with the LO held
+* held operating points
 op
 let stack_a = l.xa.xtr.ls1#branch + l.xa.xtr.ls2#branch
 let stack_b = l.xb.xtr.ls1#branch + l.xb.xtr.ls2#branch
-let ratio_a = stack_a / tran1.stack_avg
-let ratio_b = stack_b / tran1.stack_avg
-print stack_a stack_b tran1.stack_avg ratio_a ratio_b
-print v(ifpa) v(ifna) v(ifpb) v(ifnb)
+let cm_a = (v(ifpa) + v(ifna))/2 - v(xa.vref)
+let cm_b = (v(ifpb) + v(ifnb))/2 - v(xb.vref)
+echo "state A: stack $&stack_a A, IF common mode $&cm_a V from vref"
+echo "state B: stack $&stack_b A, IF common mode $&cm_b V from vref"
 
 * voltage injection
 alter vza acmag=1
 alter vzb acmag=1
 ac dec 40 100k 10g
-let tva = -v(vgaa)/v(vgba)
-let tvb = -v(vgab)/v(vgbb)
+let tv_a = -v(vgaa)/v(vgba)
+let tv_b = -v(vgab)/v(vgbb)
 
 * current injection
 alter vza acmag=0
@@ -87,35 +87,74 @@ alter vzb acmag=0
 alter iza acmag=1
 alter izb acmag=1
 ac dec 40 100k 10g
-let tia = i(vza)/(1 - i(vza))
-let tib = i(vzb)/(1 - i(vzb))
+let ti_a = i(vza)/(1 - i(vza))
+let ti_b = i(vzb)/(1 - i(vzb))
 
-* Middlebrook's combination and the margin at the crossover
-let ta = (ac1.tva*tia - 1)/(ac1.tva + tia + 2)
-let tb = (ac1.tvb*tib - 1)/(ac1.tvb + tib + 2)
-let ta_db = db(ta)
-let tb_db = db(tb)
-let ta_ph = 180/pi*cph(ta)
-let tb_ph = 180/pi*cph(tb)
-meas ac dc_gain_a_db find ta_db at=100k
-meas ac dc_gain_b_db find tb_db at=100k
-meas ac crossover_a when ta_db=0 fall=1
-meas ac crossover_b when tb_db=0 fall=1
-meas ac phase_a find ta_ph at=crossover_a
-meas ac phase_b find tb_ph at=crossover_b
-let margin_a = 180 + phase_a
-let margin_b = 180 + phase_b
+* combine the two injections
+let t_a = (ac1.tv_a*ti_a - 1)/(ac1.tv_a + ti_a + 2)
+let t_b = (ac1.tv_b*ti_b - 1)/(ac1.tv_b + ti_b + 2)
+let t_a_db = db(t_a)
+let t_b_db = db(t_b)
+let t_a_ph = 180/pi*cph(t_a)
+let t_b_ph = 180/pi*cph(t_b)
 
-* Print a margin only where the held operating point carries the running stack current
-if abs(op1.ratio_a - 1) < 0.1
-  echo "phase_margin_deg = $&margin_a"
+* crossover and phase there; -1 marks a measure that found no event
+let f_a = -1
+let f_b = -1
+let ph_a = 0
+let ph_b = 0
+meas ac gdc_a find t_a_db at=100k
+meas ac gdc_b find t_b_db at=100k
+meas ac f_a when t_a_db=0 fall=1
+meas ac f_b when t_b_db=0 fall=1
+meas ac ph_a find t_a_ph when t_a_db=0 fall=1
+meas ac ph_b find t_b_ph when t_b_db=0 fall=1
+let pm_a = 180 + ph_a
+let pm_b = 180 + ph_b
+let f_a_mhz = f_a/1e6
+let f_b_mhz = f_b/1e6
+echo "loop_gain_dc_a_db = $&gdc_a"
+echo "loop_gain_dc_b_db = $&gdc_b"
+
+* running stack current and common mode, averaged over 61 LO periods
+save l.xr.xtr.ls1#branch l.xr.xtr.ls2#branch v(ifpr) v(ifnr) v(xr.vref)
+tran 10p 50n 0 20p
+let stack_run = l.xr.xtr.ls1#branch + l.xr.xtr.ls2#branch
+let cm_run = (v(ifpr) + v(ifnr))/2 - v(xr.vref)
+let stack_avg = -1
+meas tran stack_avg avg stack_run from=25n to=50n
+meas tran cm_run_avg avg cm_run from=25n to=50n
+let if_cm_offset_mv = cm_run_avg*1000
+echo "if_cm_offset_mv = $&if_cm_offset_mv"
+let ratio_a = op1.stack_a/stack_avg
+let ratio_b = op1.stack_b/stack_avg
+let f_a_mhz = ac2.f_a_mhz
+let f_b_mhz = ac2.f_b_mhz
+let pm_a = ac2.pm_a
+let pm_b = ac2.pm_b
+echo "stack_ratio_a = $&ratio_a"
+echo "stack_ratio_b = $&ratio_b"
+
+* report each state; the margin counts only with the running stack current
+if f_a_mhz > 0
+  echo "crossover_a_mhz = $&f_a_mhz"
+  if stack_avg > 0 & abs(ratio_a - 1) < 0.1
+    echo "phase_margin_deg = $&pm_a"
+  else
+    echo "state A: held stack current is $&ratio_a of the running one, no margin"
+  end
 else
-  echo "state A: held stack current is $&op1.ratio_a of the running one, no margin printed"
+  echo "state A: the loop gain never falls through 0 dB, no margin"
 end
-if abs(op1.ratio_b - 1) < 0.1
-  echo "phase_margin_deg = $&margin_b"
+if f_b_mhz > 0
+  echo "crossover_b_mhz = $&f_b_mhz"
+  if stack_avg > 0 & abs(ratio_b - 1) < 0.1
+    echo "phase_margin_deg = $&pm_b"
+  else
+    echo "state B: held stack current is $&ratio_b of the running one, no margin"
+  end
 else
-  echo "state B: held stack current is $&op1.ratio_b of the running one, no margin printed"
+  echo "state B: the loop gain never falls through 0 dB, no margin"
 end
 .endc
 .end

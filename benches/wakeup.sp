@@ -40,14 +40,14 @@ set wr_vecnames
 alterparam ten=0
 alterparam enhigh=1
 reset
-tran 5p 300n 0 10p
+tran 5p 200n 0 10p
 wrdata wakeup_reference.dat v(ifp)-v(ifn) v(rfp)-v(rfn)
 
 * wake-up run from power-down
 alterparam ten=20n
 alterparam enhigh=0
 reset
-tran 5p 420n 0 10p
+tran 5p 370n 0 10p
 wrdata wakeup.dat v(ifp)-v(ifn) v(rfp)-v(rfn)
 .endc
 .end

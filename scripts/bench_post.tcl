@@ -34,9 +34,8 @@ proc final_amplitude {data en} {
     return [expr {$sum / $count}]
 }
 
-# Read a measure from the deck's log; a failed or missing one stops the script
-proc logged {folder name} {
-    set path [file join $folder run.log]
+# Read a measure from a deck's log; a failed or missing one stops the script
+proc logged {path name} {
     if {![file isfile $path]} {
         error "no log $path"
     }
@@ -58,10 +57,9 @@ proc wakeup {folder} {
     set reference [measure::read_data [file join $folder wakeup_reference.dat]]
     set final [final_amplitude $reference 0.0]
     measure::figure final_amp $final
-    measure::figure reference_gain_db [lindex [window_gain $reference 100e-9 300e-9] 0]
 
     set data [measure::read_data [file join $folder wakeup.dat]]
-    measure::figure settled_gain_db [lindex [window_gain $data 220e-9 420e-9] 0]
+    measure::figure settled_gain_db [lindex [window_gain $data 170e-9 370e-9] 0]
     set result [measure::wake [lindex [dict get $data columns] 0] [measure::column $data 1] \
         20e-9 $::if_freq final $final smooth $::lo_period]
     puts [format "%s crossing of the band %.4g..%.4g" [dict get $result edge] \
@@ -69,30 +67,16 @@ proc wakeup {folder} {
     measure::figure wake_ns [expr {[dict get $result wake] * 1e9}]
 }
 
-proc monitor {folder} {
-    set data [measure::read_data [file join $folder monitor.dat]]
-    set gain [lindex [window_gain $data 200e-9 400e-9] 0]
-    measure::figure gain_db $gain
-    set vopen [logged $folder mon_open]
-    set vload [logged $folder mon_load]
-    if {[info exists ::env(MONITOR_FIT_OUT)]} {
-        measure::write_fit $::env(MONITOR_FIT_OUT) [measure::fit $vopen $vload $gain] \
-            [list -vopen $vopen -vload $vload -gain $gain]
-        puts "wrote $::env(MONITOR_FIT_OUT)"
-    }
-    set result [measure::predict [measure::read_fit $::monitor_fit] $vopen $vload $gain]
-    measure::figure gain_pred_db [dict get $result gain_pred_db]
-    measure::figure error_db [dict get $result error_db]
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
 }
-
-set monitor_fit [file normalize [file join [file dirname [info script]] .. signoff monitor_fit.tcl]]
 if {[catch {
     lassign $argv bench folder
     if {$folder eq ""} {
         error "usage: bench_post.tcl BENCH FOLDER"
     }
     switch -- $bench {
-        conversion - wakeup - monitor {$bench $folder}
+        conversion - wakeup {$bench $folder}
         default {error "no figures are defined for bench '$bench'"}
     }
 } message]} {

@@ -1,0 +1,119 @@
+# Monitor bench
+source [file join [file dirname [info script]] bench_post.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set fit_path [file join $root signoff monitor_fit.tcl]
+
+# Read a setting that signoff passes in the environment
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Write a deck from the corner header, the cells and the project's files
+proc write_deck {path title ctrl_view body control} {
+    set kit [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts $channel ".include $kit"
+    puts $channel ".include [file join $::root cells giefoldmixer.spice]"
+    puts $channel ".include $ctrl_view"
+    puts $channel ".include [file join $::root benches $body]"
+    puts $channel $control
+    puts $channel ".end"
+    close $channel
+}
+
+# Run one deck and stop on any ngspice error
+proc run_deck {folder name} {
+    set log [file join $folder $name.log]
+    puts "running $name.sp"
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp: $message; see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|failed!|mismatched XSPICE} $line]} {
+            error "ngspice reported '[string trim $line]' in $log"
+        }
+    }
+}
+
+# Copy the d_cosim view with its Icarus image linked into the run folder
+proc cosim_view {folder} {
+    set image [file join $::root build ctrl.vvp]
+    if {![file isfile $image]} {
+        error "$image is missing; run make build"
+    }
+    file delete -force [file join $folder ctrl.vvp]
+    file link -symbolic [file join $folder ctrl.vvp] $image
+    set channel [open [file join $::root rtl ctrl_cosim.spice] r]
+    set text [read $channel]
+    close $channel
+    # ngspice lowers the case of sim_args, so the image is named by a short relative path
+    set count [regsub -all {\$ROOT/build/ctrl\.vvp} $text {./ctrl.vvp} text]
+    if {$count != 1} {
+        error "rtl/ctrl_cosim.spice names its Icarus image $count times, expected once"
+    }
+    set path [file join $folder ctrl_cosim.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc main {} {
+    set folder [setting SIGNOFF_DIR]
+    set corner [setting SIGNOFF_CORNER]
+
+    # Read MON open and loaded, with the test word selecting the monitor
+    write_deck [file join $folder readings.sp] "monitor readings at $corner" \
+        [cosim_view $folder] monitor_readings.spice ""
+    run_deck $folder readings
+    set vopen [logged [file join $folder readings.log] mon_open]
+    set vload [logged [file join $folder readings.log] mon_load]
+    measure::figure mon_open_v $vopen
+    measure::figure mon_load_v $vload
+
+    # Run the gain of the same sample, test word idle
+    set control [join {
+        .control
+        "save v(ifp) v(ifn) v(rfp) v(rfn)"
+        "tran 5p 300n 0 10p"
+        "set wr_singlescale"
+        "set wr_vecnames"
+        "wrdata monitor_gain.dat v(ifp)-v(ifn) v(rfp)-v(rfn)"
+        .endc
+    } \n]
+    write_deck [file join $folder gain.sp] "monitor gain run at $corner" \
+        [file join $::root rtl ctrl_idle.spice] conversion_stimulus.spice $control
+    run_deck $folder gain
+    set data [measure::read_data [file join $folder monitor_gain.dat]]
+    set gain [lindex [window_gain $data 100e-9 300e-9] 0]
+    measure::figure gain_db $gain
+
+    # Fit once at typical, or predict
+    if {[info exists ::env(MONITOR_FIT_OUT)]} {
+        measure::write_fit $::env(MONITOR_FIT_OUT) [measure::fit $vopen $vload $gain] \
+            [list -vopen $vopen -vload $vload -gain $gain]
+        puts "wrote $::env(MONITOR_FIT_OUT)"
+    }
+    set result [measure::predict [measure::read_fit $::fit_path] $vopen $vload $gain]
+    measure::figure gain_pred_db [dict get $result gain_pred_db]
+    measure::figure error_db [dict get $result error_db]
+}
+
+if {[catch main message]} {
+    puts stderr "monitor_bench.tcl: $message"
+    exit 1
+}

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and its fix. Figures name the bench and corner that showed them.
+
+## Signal path
+
+**The IF collapsed to a -38 dB gain in the first whole-circuit run.** The quad gate nets of the top netlist were named lop and lon, and ngspice does not tell case apart, so they were the pins LOP and LON. Each LO buffer drove its own input pin. The nets are now lo_p and lo_m.
+
+**The IF common mode sat at 0.10 V in the first core run.** The CMFB error pair was 1 um by 1 um, which needs about 0.9 V of gate drive at 50 uA, so with 0.6 V at its gates the tail was left with 20 mV and carried almost nothing. The pair is now 20 um by 0.3 um in moderate inversion, which leaves about 0.2 V for the tail.
+
+**The IF common mode then sat 74 mV low.** The CMFB tail came from its own bias current while the stack current came from the sink reference, so the loop had to absorb a 10% difference through a degenerated pair. The tails are now copies of the sink reference, and the load mirror diode was narrowed to 2.9 um to cancel the lower current that the tails give at their low drain voltage. The op at tt then gave 0.589 V.
+
+**The transconductor drew 1.23 mA a side.** The 1:20 diode copy runs at VDS = VGS while the input devices see about 0.5 V, and the difference in channel-length modulation raised the copy. The diode is now 1.5 um (about 1:16), which gave 0.98 mA.
+
+## Simulation time
+
+**A conversion run at tt took 16 minutes.** Two causes were found with 30 ns runs and `rusage`. Any XSPICE device makes ngspice reduce trtol to 1, which no option overrides, and with reltol at 1e-4 the run took 20,400 time points for 30 ns. With default reltol and no XSPICE device it took 3,850. The kit-cell netlist of the test word takes as few points but four times the work for each, because of its 16 flip-flops. Benches in which TRSTN stays low therefore use `rtl/ctrl_idle.spice`, the test word's input and output buffers with the register at its reset value, and the configuration keeps the default reltol with Gear integration. A conversion run then took 3 min 21 s, and its gain moved by 0.04 dB against reltol 1e-4 (10.29 against 10.33 dB).
+
+**d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
+
+## Test word
+
+**Every TCK edge shifted twice under d_cosim.** An adc_bridge with in_low below in_high passes an unknown on every edge, and Icarus counts both 0 to x and x to 1 as rising edges. The bridge has one threshold, at half the supply.
+
+**The kit-cell bench took 133 s of CPU.** A `tran 20p` step also caps the largest internal step at 20 ps. The bench uses `tran 200p`, which took 43 s and gave the same levels.
+
+**The first two test words could not show a reversed shift.** 0xA5 and 0x3C read the same in both bit orders, and an RTL copy with the shift reversed passed. The bench now also loads 0x4E, on which that copy fails four bits.
+
+## Bias
+
+**The first threshold-referenced sink current did not fit in 1.08 V.** An NMOS follower over a PMOS diode needs VGS, VDSAT and VSG, about 1.14 V at ss_cold. It was replaced by a two-stage loop (xm12, xm13 and the mirror xm14, xm15 into xr3).
+
+**That loop oscillated with an 80 ns period.** A 5 uA mirror diode drove a device four times its width, which left a pole near 300 MHz at node z. The mirror is now 1:1 at about 21 uA, with 0.22 pF at node y.
+
+**The start-up never let go.** It carried 8.4% of the core current because the weak pull-down against a 1:5 copy held node s near mid-rail. The copy is now 10 uA against about 1 uA.
+
+**The fast-start pulse was 33 ns, shorter than the time the bias needs to be valid.** The RC is now about 87 ns, which gives a 60 ns pulse at tt, ending 34 to 52 ns after every current is within 5% (bias_block at every corner).
+
+## LO buffer
+
+**The LO buffer did not toggle at ss_cold and ran at 63 to 71% duty at ss_hot.** Its first inverter sits below threshold at 1.08 V and -40 C, and the chain had a fan-out of 4. The feedback resistor now comes from node d, three inversions on, so it holds the mean of d at the bias of a. The duty is 50.7 to 52.3% at every corner (lo_buffer_block). A side effect is that the buffer runs as a ring oscillator of about 0.2 mA when run is high and no LO is applied.
+
+**A settling measure voided its run.** `meas ... cross=last` prints an error when there is no crossing, and any ngspice error voids a run. Settling is computed from vector expressions instead.
