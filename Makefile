@@ -3,7 +3,7 @@
 CONFIG := signoff/giefoldmixer.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG)
-BENCHES_TT := conversion wakeup monitor cmfb_loop bias_start bias_block lo_buffer_block ctrl_cosim ctrl_gates pd_blocks
+BENCHES_TT := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup
 
 .PHONY: all build test check signoff clean transformer monitor-fit $(BENCHES_TT) powerdown
 
@@ -25,7 +25,7 @@ build/ctrl_gates.spice: build/ctrl_synth.v scripts/ctrl_netlist.tcl
 
 # Transformer block, committed; rerun after a change of drain capacitance or buffer input
 transformer:
-	tclsh scripts/transformer.tcl -c 0.41e-12 -rin 240 -write cells/transformer.spice
+	tclsh scripts/transformer.tcl -c 0.41e-12 -rin 170 -write cells/transformer.spice
 
 # One bench at one corner (make conversion CORNER=ss_cold)
 $(BENCHES_TT): build
@@ -36,7 +36,7 @@ powerdown: build
 
 # Monitor fit at typical, committed
 monitor-fit: build
-	MONITOR_FIT_OUT=$(CURDIR)/signoff/monitor_fit.tcl $(SIM) monitor --corner tt
+	MONITOR_FIT_OUT=$(CURDIR)/signoff/monitor_fit.tcl $(SIM) monitor --corner tt --samples 0
 
 test:
 	tclsh tests/run_tests.tcl

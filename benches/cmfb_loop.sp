@@ -25,8 +25,8 @@ xhi hi vdd 0 sg13g2_tiehi
 xlo lo vdd 0 sg13g2_tielo
 
 * state A: LOP chain high, LON chain low
-* vz carries the voltage injection and its current is the one from the load
-* side into the driver side; iz injects current into the load side.
+* vz carries the voltage injection, and its current is the one from the load
+* side into the driver side. iz injects current into the load side.
 xa vdd 0 lo hi lo rfpa rfna lopa lona ifpa ifna vgaa vgba held_mixer
 vza vgba vgaa dc 0 ac 0
 iza 0 vgba dc 0 ac 0
@@ -98,11 +98,12 @@ let t_b_db = db(t_b)
 let t_a_ph = 180/pi*cph(t_a)
 let t_b_ph = 180/pi*cph(t_b)
 
-* crossover and phase there; -1 marks a measure that found no event
+* Preset the measures, because a failed measure keeps the old value. A
+* crossover of -1 then means none was found, and a phase of -180 means no margin.
 let f_a = -1
 let f_b = -1
-let ph_a = 0
-let ph_b = 0
+let ph_a = -180
+let ph_b = -180
 meas ac gdc_a find t_a_db at=100k
 meas ac gdc_b find t_b_db at=100k
 meas ac f_a when t_a_db=0 fall=1
@@ -117,11 +118,13 @@ echo "loop_gain_dc_a_db = $&gdc_a"
 echo "loop_gain_dc_b_db = $&gdc_b"
 
 * running stack current and common mode, averaged over 61 LO periods
+option noinit
 save l.xr.xtr.ls1#branch l.xr.xtr.ls2#branch v(ifpr) v(ifnr) v(xr.vref)
 tran 10p 50n 0 20p
 let stack_run = l.xr.xtr.ls1#branch + l.xr.xtr.ls2#branch
 let cm_run = (v(ifpr) + v(ifnr))/2 - v(xr.vref)
 let stack_avg = -1
+let cm_run_avg = 1
 meas tran stack_avg avg stack_run from=25n to=50n
 meas tran cm_run_avg avg cm_run from=25n to=50n
 let if_cm_offset_mv = cm_run_avg*1000
@@ -135,10 +138,10 @@ let pm_b = ac2.pm_b
 echo "stack_ratio_a = $&ratio_a"
 echo "stack_ratio_b = $&ratio_b"
 
-* report each state; the margin counts only with the running stack current
-if f_a_mhz > 0
+* report each state, with a margin only at the running stack current
+if f_a_mhz gt 0
   echo "crossover_a_mhz = $&f_a_mhz"
-  if stack_avg > 0 & abs(ratio_a - 1) < 0.1
+  if stack_avg gt 0 and abs(ratio_a - 1) lt 0.1
     echo "phase_margin_deg = $&pm_a"
   else
     echo "state A: held stack current is $&ratio_a of the running one, no margin"
@@ -146,9 +149,9 @@ if f_a_mhz > 0
 else
   echo "state A: the loop gain never falls through 0 dB, no margin"
 end
-if f_b_mhz > 0
+if f_b_mhz gt 0
   echo "crossover_b_mhz = $&f_b_mhz"
-  if stack_avg > 0 & abs(ratio_b - 1) < 0.1
+  if stack_avg gt 0 and abs(ratio_b - 1) lt 0.1
     echo "phase_margin_deg = $&pm_b"
   else
     echo "state B: held stack current is $&ratio_b of the running one, no margin"

@@ -2,8 +2,18 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/bias.spice
+.include ../cells/gm_stage.spice
+.include ../cells/transformer.spice
+.include ../cells/cg_buffer.spice
+.include ../cells/quad.spice
+.include ../cells/if_load.spice
+.include ../cells/cmfb.spice
+.include ../cells/lo_buffer.spice
+.include ../cells/monitor.spice
 .include ../build/ctrl_gates.spice
-.param vdd=1.32
+.param vdd=1.2
 
 * one supply for each block
 vbias vdd_bias 0 {vdd}
@@ -14,10 +24,11 @@ vcmfb vdd_cmfb 0 {vdd}
 vlop vdd_lop 0 {vdd}
 vlon vdd_lon 0 {vdd}
 vmon vdd_mon 0 {vdd}
+vtie vdd_tie 0 {vdd}
 vctrl vdd_ctrl 0 {vdd}
 
-* enables from tie cells, as the always-on cells hold them in power-down
-xlo off vdd_ctrl 0 sg13g2_tielo
+* enables from a tie cell, as the always-on cells hold them in power-down
+xlo off vdd_tie 0 sg13g2_tielo
 
 * blocks wired as in the top netlist
 xbias vdd_bias 0 off ib_gm ib_sink ib_cg vref fs bias
@@ -31,7 +42,7 @@ xlop vdd_lop 0 lop off off lo_p lo_buffer
 xlon vdd_lon 0 lon off off lo_m lo_buffer
 xmon vdd_mon 0 off ib_gm vcas mon monitor
 
-* test word with its supply on and inputs low, for its share before the header cuts it
+* test word on a supply that stays on, in reset with its inputs low, to show what the header saves
 xctrl vdd_ctrl 0 off off off off w0 w1 w2 w3 w4 w5 w6 w7 ctrl
 
 * pins at rest
@@ -43,17 +54,53 @@ rif ifp ifn 2k
 cif ifp ifn 0.5p
 
 .control
-tran 1n 2u
-meas tran i_bias avg i(vbias) from=1u to=2u
-meas tran i_gm_stage avg i(vgm) from=1u to=2u
-meas tran i_cg_buffer avg i(vcg) from=1u to=2u
-meas tran i_if_load avg i(vload) from=1u to=2u
-meas tran i_cmfb avg i(vcmfb) from=1u to=2u
-meas tran i_lo_buffer_p avg i(vlop) from=1u to=2u
-meas tran i_lo_buffer_n avg i(vlon) from=1u to=2u
-meas tran i_monitor avg i(vmon) from=1u to=2u
-meas tran i_ctrl_powered avg i(vctrl) from=1u to=2u
-let total_na = -1e9*(i_bias + i_gm_stage + i_cg_buffer + i_if_load + i_cmfb + i_lo_buffer_p + i_lo_buffer_n + i_monitor)
+option method=gear reltol=1e-4
+save vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlop#branch vlon#branch
++ vmon#branch vtie#branch vctrl#branch
+tran 20n 10u
+echo "pd_blocks: simulated"
+let missing = 0
+let moving = 0
+let worst_drift_na = 0
+
+* Average each supply over two windows, in nA
+* A failed meas keeps the value from before, so each one starts from a value no window can give.
+foreach block bias gm cg load cmfb lop lon mon tie ctrl
+  let early = 1
+  let late = 1
+  meas tran early avg v{$block}#branch from=4u to=5u
+  meas tran late avg v{$block}#branch from=9u to=10u
+  if early > 0
+    let missing = missing + 1
+  end
+  if late > 0
+    let missing = missing + 1
+  end
+  let current_na = -1e9 * late
+  let drift_na = abs(1e9 * (late - early))
+  if drift_na > worst_drift_na
+    let worst_drift_na = drift_na
+  end
+  if drift_na > 2
+    if drift_na > 0.01 * current_na
+      let moving = moving + 1
+      echo "pd_blocks: $block still moving, $&drift_na nA between the windows"
+    end
+  end
+  echo "i_{$block}_na = $&current_na"
+  let na_{$block} = current_na
+end
+let total_na = na_bias + na_gm + na_cg + na_load + na_cmfb + na_lop + na_lon + na_mon
+
+* Report, and fail on any measure that found nothing or did not settle
+if missing > 0
+  echo "pd_blocks: $&missing measures found no value"
+  quit 1
+end
+if moving > 0
+  quit 1
+end
+echo "worst_drift_na = $&worst_drift_na"
 echo "blocks_total_na = $&total_na"
 .endc
 .end

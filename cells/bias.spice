@@ -29,7 +29,8 @@ xm10 n1 s su VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 xm11 y pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the threshold reference
 xm12 y x VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ threshold reference, l=0.5u for a VGS that rises at cold
 xr3 x VSS VSS rppd w=0.5u l=44.5u $ about 23 kohm, VGS(xm12)/R gives 21 uA
-xm13 z y VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same current as xm15 to keep the pole at z high
+xm13 z y zf VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same current as xm15 to keep the pole at z high
+xm13f zf en VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ footer, so xm13 never stands alone across the supply in power-down
 xm14 z z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ diode of the sink mirror
 xm15 x z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives xr3, 1:1 with xm14
 xc1 y VSS cap_cmim w=12u l=12u $ 0.22 pF dominant pole at y, stable at every corner
@@ -38,7 +39,7 @@ xm17 z en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 
 * outputs
 xm18 ib_gm pg VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 50 uA, 2:1 against xm3
-xm19 ib_cg pg VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA, 0.8:1 against xm3
+xm19 ib_cg z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA from the threshold reference, so the buffer gate holds its drop at cold
 xm21 ib_sink z VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 50 uA, 2.5:1 against xm14
 
 * common-mode reference

@@ -2,14 +2,14 @@
 .subckt giefoldmixer VDD VSS RFP RFN LOP LON IFP IFN EN MON TCK TDI TLE TRSTN
 
 * weak pull-downs on the test pins
-xpdck TCK VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 2 uA when driven high, holds an open pin at VSS
-xpddi TDI VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpdle TLE VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpdrs TRSTN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpdck TCK VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 11 uA when driven high at tt, 2.5 nA of gate leakage at ff_hot
+xpddi TDI VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xpdck
+xpdle TLE VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xpdck
+xpdrs TRSTN VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xpdck
 
 * test-word supply header, off while TRSTN is low
 xtrinv trstb TRSTN VDD VSS sg13g2_inv_1
-xheader VDDT trstb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ under 10 mV drop at the test word's peak current
+xheader VDDT trstb VDD VDD sg13_lv_pmos w=40u l=0.26u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u $ on-resistance of 20u/0.13u, a third of its leakage at ff_hot
 xcvddt VDDT VSS cap_cmim w=10u l=10u $ 0.15 pF local decoupling of the switched supply
 
 * test-word reset, released only after VDDT is up
@@ -22,7 +22,8 @@ xctrl VDDT VSS TCK TDI TLE rstn w_mon_en w_gm_on w_sw_on w_lo_on w_gm_off w_sw_o
 
 * always-on record of the first load strobe after TRSTN rises
 xvtie vhi VDD VSS sg13g2_tiehi
-xvalid valid valid_n TLE vhi TRSTN VDD VSS sg13g2_dfrbp_1
+xtlegate tle_gated TLE TRSTN VDD VSS sg13g2_and2_1
+xvalid valid valid_n tle_gated vhi TRSTN VDD VSS sg13g2_dfrbp_1
 
 * gate the test-word bits, which float while VDDT is off
 xg0 g_mon_en w_mon_en valid VDD VSS sg13g2_and2_1

@@ -432,9 +432,9 @@ proc measure::fit {vopen vload gain {rknown 10e3} {exponent 0.5}} {
 }
 
 # Write the fit as Tcl
-proc measure::write_fit {path fit arguments} {
+proc measure::write_fit {path fit arguments {generator "scripts/measure.tcl fit"}} {
     set channel [open $path w]
-    puts $channel "# Monitor gain fit, written by scripts/measure.tcl fit [join $arguments]"
+    puts $channel "# Monitor gain fit, written by $generator [join $arguments]"
     foreach name {gain_fit current_fit resistance_fit exponent} {
         puts $channel [format "set %s %.10g" $name [dict get $fit $name]]
     }

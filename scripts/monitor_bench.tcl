@@ -104,8 +104,12 @@ proc main {} {
 
     # Fit once at typical, or predict
     if {[info exists ::env(MONITOR_FIT_OUT)]} {
+        if {$corner ne "tt" || ([info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "")} {
+            error "the fit is made once, at tt without mismatch; this run is $corner sample '$::env(SIGNOFF_SEED)'"
+        }
         measure::write_fit $::env(MONITOR_FIT_OUT) [measure::fit $vopen $vload $gain] \
-            [list -vopen $vopen -vload $vload -gain $gain]
+            [list at $corner from MON $vopen V open and $vload V loaded, gain $gain dB] \
+            "make monitor-fit (scripts/monitor_bench.tcl)"
         puts "wrote $::env(MONITOR_FIT_OUT)"
     }
     set result [measure::predict [measure::read_fit $::fit_path] $vopen $vload $gain]

@@ -12,6 +12,20 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The transconductor drew 1.23 mA a side.** The 1:20 diode copy runs at VDS = VGS while the input devices see about 0.5 V, and the difference in channel-length modulation raised the copy. The diode is now 1.5 um (about 1:16), which gave 0.98 mA.
 
+**The sink and the buffer left saturation at ss_cold.** The first opcheck at ss_cold (`make opcheck CORNER=ss_cold`, before the change below) gave a sink VDS of 77 mV against a VDSAT of 179 mV, and a buffer VDS of 136 mV against 245 mV, with the IF common mode at 0.627 V and the transconductor drains no lower than 1.047 V. The buffer gate replica took its current from the constant-gm core, which falls to two thirds at cold, so the sink drop followed it down. The replica current now comes from the threshold-referenced source, the buffer pair is twice as wide (20 um) to lower its VDSAT, and the sink is 160 um so that it saturates lower. The transformer was resized for the lower buffer input resistance (`make transformer`, 170 ohm, A_i = 1.087). After the change the tt conversion run gave 10.44 dB and 5.55 mW. The figures of the VDSAT measure (PSP's vdss) hardly moved with width, and the averages include the dips while the quad commutates, so the opcheck margins read low. This case is still open and is listed.
+
+**The gain fell below 8 dB at the slow corners.** The wakeup bench, run once at ss_cold and ss_hot before the buffer change above, gave a settled gain of 7.57 dB and 6.26 dB, with wake-up times of 102 ns and 84 ns (10.29 dB and 54 ns at tt). The wake-up rows hold there, and the gain at the slow corners is listed.
+
+## Common-mode loop
+
+**The first loop probe gave -62 dB of loop gain.** An `op` after a `tran` in the same ngspice session converged to a wrong point (13.5 V at a buffer source), and the AC runs were linearised around it. The cmfb_loop bench runs the operating point and both AC runs first, then the transient that averages the running stack current.
+
+**A `let` with `>` wrote a file.** In ngspice's control language `>`, `<` and `|` redirect and pipe, so `let during = t_avg > 25n` wrote a file named 25n. The benches use `gt`, `lt`, `and` and `or`.
+
+**The IF common mode sat 31 mV low at tt.** The error device on the sense side drained into VDD and the other into the mirror diode, so the two saw 0.7 V of difference in VDS, and DIBL at L = 0.3 um gave the pair 25 to 35 mV of offset. The sense-side device now drains into a copy of the diode (xdummy), which moved the running common mode to 3 mV below vref at tt. The held offsets are -11, -52, +7 and +47 mV at tt, ss_cold, ss_hot and ff_hot, because the loop gain is only 14 to 19 dB. This stays open.
+
+**The CMFB drew 216 nA in power-down at ff_hot.** The IF floats near VDD in power-down, so the sense-side error device stayed on, and each tail was the only off device in its path. The sense node is now pulled to VSS in power-down (xcmoff).
+
 ## Simulation time
 
 **A conversion run at tt took 16 minutes.** Two causes were found with 30 ns runs and `rusage`. Any XSPICE device makes ngspice reduce trtol to 1, which no option overrides, and with reltol at 1e-4 the run took 20,400 time points for 30 ns. With default reltol and no XSPICE device it took 3,850. The kit-cell netlist of the test word takes as few points but four times the work for each, because of its 16 flip-flops. Benches in which TRSTN stays low therefore use `rtl/ctrl_idle.spice`, the test word's input and output buffers with the register at its reset value, and the configuration keeps the default reltol with Gear integration. A conversion run then took 3 min 21 s, and its gain moved by 0.04 dB against reltol 1e-4 (10.29 against 10.33 dB).
