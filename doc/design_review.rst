@@ -120,4 +120,5 @@ that will bring it, and the item stands in ``signoff/pending``.
      - serious
      - The test word's reset is a copy of TRSTN delayed by an RC and buffered
        from VDDT itself, so it stays low until VDDT is up.
-     - ``trstn_powerup`` on the synthesised netlist with the header.
+     - ``trstn_powerup`` on the synthesised netlist with the header, judged by
+       the project row ``powerup_word`` at tt and ff_hot.

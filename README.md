@@ -62,7 +62,51 @@ TDI shifts into an 8-bit register on each rising TCK, entering at bit 7, so the 
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/giefoldmixer.toml` of commit 1f1da76 on 2026-12-23, read from its `spec/values.csv`. Every figure is from the transistor schematic of the whole circuit, because the core is not drawn yet. The wake-up time counts from the EN edge to the interpolated entry into the 1 dB band around the amplitude of a run that starts from its operating point.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | met |
+|---|---|---|---|---|---|---|
+| function_tt, gain after wake-up | at least 8 dB | 10.40 | | | | yes |
+| function, gain after wake-up | at least 8 dB | 10.40 | 7.38 | 6.42 | 12.16 | no, slow corners |
+| gain, conversion gain at 25 MHz IF | at least 8 dB | 10.40 | 7.39 | 6.42 | 12.16 | no, slow corners |
+| gain_stretch (stretch) | at least 10 dB | 10.40 | | | | yes |
+| wakeup | at most 150 ns | 53.3 | 101.5 | 83.6 | 38.3 | yes |
+| power | at most 12.5 mW | 5.54 | | | | yes |
+| powerdown | at most 2 uA | | | | 0.437 | yes |
+| monitor, predicted less transistor gain | at most 1.5 dB | 0.00 | 0.66 | 2.10 | 0.44 | no, ss_hot |
+| monitor_mismatch, 10 samples at tt | at most 1.5 dB | 0.52 (worst) | | | | yes |
+| cmfb_stability, phase margin | at least 45 deg | 68.0 | 75.6 | 73.5 | 64.5 | yes |
+| bias_startup, slowest case | at most 150 ns | 9.2 | 11.3 | 9.8 | 8.9 | yes |
+| iip3, model_gain | | | | | | not built |
+| logic_bench, logic_reset, flow rows | | | | | | not built |
+| nf_dsb (stretch) | at most 14 dB | | | | | not built |
+
+Every row that is missed or not built stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. That run ended `SIGNOFF FAIL` only because the pending list was not yet written; with it the verdict is `SIGNOFF OPEN`.
+
+The CPU time of each bench at tt, taken from the same run's file times with one ngspice thread a run and eight runs at once, is given below. The wakeup bench holds a reference run and a wake run, and is above the 5 core-minute aim of the plan.
+
+| bench | CPU time at tt |
+|---|---|
+| conversion | 4.3 min |
+| wakeup | 8.2 min |
+| monitor (readings and gain run) | 4.7 min |
+| cmfb_loop | 55 s |
+| bias_start | 50 s |
+| powerdown (ff_hot) | 9 s |
+
+The whole `signoff run` took 16 minutes of wall time on 8 cores.
+
+Other benches run while designing (each with `make BENCH CORNER=...`, figures in `doc/design_notes.md`):
+
+| bench | what it shows |
+|---|---|
+| bias_block | bias currents, vref, fast-start pulse width, power and power-down current |
+| lo_buffer_block | duty, edges, current, settling and hold levels of one LO buffer |
+| ctrl_cosim, ctrl_gates | the test word under d_cosim and as kit cells, `ctrl_errors = 0` at every corner |
+| pd_blocks | the power-down current of each block alone at ff_hot |
+| opcheck | headroom of sink, buffer, input device and load while the LO runs |
+| cmfb_step | overshoot and settling of the common-mode loop after a current step |
+| trstn_powerup | the test word powered up through its header and loaded once, `powerup_errors = 0` |
 
 ## Using the project
 

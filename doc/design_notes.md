@@ -55,3 +55,34 @@ Each entry is a failure met while the first cut was built, with its cause and it
 **The LO buffer did not toggle at ss_cold and ran at 63 to 71% duty at ss_hot.** Its first inverter sits below threshold at 1.08 V and -40 C, and the chain had a fan-out of 4. The feedback resistor now comes from node d, three inversions on, so it holds the mean of d at the bias of a. The duty is 50.7 to 52.3% at every corner (lo_buffer_block). A side effect is that the buffer runs as a ring oscillator of about 0.2 mA when run is high and no LO is applied.
 
 **A settling measure voided its run.** `meas ... cross=last` prints an error when there is no crossing, and any ngspice error voids a run. Settling is computed from vector expressions instead.
+
+## Block figures
+
+These runs were made with `make BENCH CORNER=...` (signoff sim) on commit 1f1da76, after the last change to every block.
+
+| bench | corner | figures |
+|---|---|---|
+| bias_block | tt | ib_gm 50.7 uA, ib_sink 50.7 uA, ib_cg 20.5 uA, vref 0.590 V, 286 uW, wake 20 ns, fs pulse 59.7 ns ending 39 ns after the currents are valid, power-down 4.2 nA |
+| bias_block | ss_cold | ib_gm 32.9 uA, ib_sink 49.8 uA, ib_cg 19.9 uA, vref 0.600 V, wake 26.5 ns, fs pulse 76.3 ns ending 50 ns after the currents are valid |
+| lo_buffer_block | tt | duty 50.7%, rise 34 ps, fall 30 ps, 0.535 mA, settled 13.9 ns after run, hold levels at the rails, 9.9 nA held |
+| ctrl_cosim, ctrl_gates | tt | ctrl_errors = 0 on 0xA5, 0x3C and 0x4E |
+| pd_blocks | ff_hot | bias 34.7 nA, gm_stage 45.6 nA, cg_buffer 1.2 nA, if_load 20.2 nA, cmfb 7.1 nA, each LO buffer 89.0 nA, monitor 8.1 nA, blocks 295 nA; the test word with its supply on draws 388 nA, which the header removes |
+| opcheck | ss_cold | sink VDS 105 mV (vdss 154 mV), buffer VDS 65 mV (vdss 247 mV), input device VDS 366 mV (vdss 183 mV), load VSD 554 mV (vdss 227 mV), transconductor drains no lower than 1.045 V, IF common mode 0.526 V |
+| cmfb_step | tt | overshoot 6.9%, settled to 5% in 4.4 ns, which a second-order loop gives at 62 deg of margin |
+| trstn_powerup | tt | powerup_errors = 0, reset released 7.5 ns after VDDT is up |
+
+The power-down breakdown of the always-on cells and the header at ff_hot, read device by device from the whole circuit at its operating point, is about 142 nA: header 18.7 nA, record flip-flop 21.7 nA, the eight gating cells 42.3 nA, the TLE gate 5.3 nA, the enable cells 42.3 nA, the four pull-downs 9.8 nA, the TRSTN inverter and tie cell 2.1 nA.
+
+## Power-down
+
+**The pull-downs leaked 12 nA each at ff_hot.** A 0.15 um by 10 um NMOS with its gate at VDD leaks that much through the oxide. At 2 um long each leaks 2.5 nA and draws 11 uA at tt when its pin is driven high.
+
+**The header leaked 65 nA.** It is now 40 um by 0.26 um, 18 nA, with a drop of 111 mV at 1 mA at tt.
+
+**The record flip-flop was clocked by TLE alone.** Its first gate then floated with an open TLE while TRSTN was low. It is now clocked through an AND with TRSTN.
+
+**The bias and the CMFB held single off devices across the supply.** xm13 of the bias (4 um by 0.5 um, threshold near 0.19 V) stood alone through an on PMOS and drew 67 nA, and the CMFB tails were alone under an on error pair. Each now has an NMOS footer driven by the enable, which took the bias from 99 nA to 35 nA and the CMFB from 216 nA to 7 nA. The whole circuit then drew 0.437 uA at ff_hot (powerdown).
+
+## Test-word power-up
+
+**A SPICE register powers up at zero, so a plain word check cannot tell a working reset from a missing one.** An `.ic` on the storage nodes did not help, because the forced nodes of the unpowered cells fed VDDT. The trstn_powerup bench instead puts bench-only 5 fF capacitors from VDDT to the storage node of shift and word bits 0 to 3, which tilt them toward one as VDDT rises. With the delayed reset the bench gives 0 errors. A copy with the reset released together with TRSTN gave 8 (hand run at tt).
