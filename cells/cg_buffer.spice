@@ -2,8 +2,8 @@
 .subckt cg_buffer VDD VSS en ib_cg ib_sink sp sn dp dn ct
 
 * enable
-xinvn enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinvp enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, drives local gates only
+xinvp enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS width for a mid-rail trip
 
 * sink at the secondary centre tap
 xsref ib_sink ib_sink VSS VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.36u pd=0.76u $ 50 uA reference, 1.2 mA in the sink at its lower drain voltage
@@ -19,7 +19,7 @@ xcgate ib_cg VSS cap_cmim w=18u l=18u $ 0.49 pF AC ground for the buffer gates, 
 
 * common-gate pair
 xm1 dp ib_cg sp VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ 0.6 mA near weak inversion, VDSAT about 0.19 V at ss_cold, about 170 ohm into the secondary
-xm2 dn ib_cg sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u
+xm2 dn ib_cg sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ matches xm1
 
 * wire loads
 xwsp sp VSS cparasitic c=10f

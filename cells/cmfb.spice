@@ -2,16 +2,16 @@
 .subckt cmfb VDD VSS en ifp ifn vref vsink vg
 
 * enable
-xinvn enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinvp enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, drives local gates only
+xinvp enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS width for a mid-rail trip
 
 * common-mode sense
 xrsp ifp cm VSS rppd w=0.5u l=38u b=0 $ 20 kohm a side, 40 kohm across the IF
-xrsn ifn cm VSS rppd w=0.5u l=38u b=0
+xrsn ifn cm VSS rppd w=0.5u l=38u b=0 $ matches xrsp
 
 * split tail from the sink reference
 xtail1 s1 vsink foot VSS sg13_lv_nmos w=7.3u l=0.5u ng=2 as=2.482p ad=1.387p ps=15.96u pd=0.76u $ 50 uA, a copy of the sink reference, so balance needs no trim
-xtail2 s2 vsink foot VSS sg13_lv_nmos w=7.3u l=0.5u ng=2 as=2.482p ad=1.387p ps=15.96u pd=0.76u
+xtail2 s2 vsink foot VSS sg13_lv_nmos w=7.3u l=0.5u ng=2 as=2.482p ad=1.387p ps=15.96u pd=0.76u $ matches xtail1
 xfoot foot en VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ footer, a second off device under the tails in power-down, about 10 mV when on
 xrdeg s1 s2 VSS rppd w=0.5u l=9.5u b=0 $ 5 kohm degeneration trades loop crossover against common-mode error
 
@@ -20,7 +20,7 @@ xrdeg s1 s2 VSS rppd w=0.5u l=9.5u b=0 $ 5 kohm degeneration trades loop crossov
 * on xm1 than on xm2, DIBL gave the pair 25 to 35 mV of input offset, and the
 * loop gain of 6 to 9 leaves most of it in the IF common mode.
 xm1 dm cm s1 VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ moderate inversion, about 0.18 V left for the tail
-xm2 vg vref s2 VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u
+xm2 vg vref s2 VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ matches xm1
 xdiode vg vg VDD VDD sg13_lv_pmos w=2.9u l=0.2u ng=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u $ 1:13.8 with each load source, matches the tail that the sink copy gives at its low drain voltage
 xdummy dm dm VDD VDD sg13_lv_pmos w=2.9u l=0.2u ng=1 as=0.986p ad=0.986p ps=6.48u pd=6.48u $ same as xdiode, so both pair drains sit at one voltage
 xvgoff vg en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ load gates to VDD in power-down

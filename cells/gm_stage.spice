@@ -2,8 +2,8 @@
 .subckt gm_stage VDD VSS en fs rfp rfn dp dn vg vcas
 
 * enable drive for the cascode gates
-xinvn enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinvp enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, drives local gates only
+xinvp enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS width for a mid-rail trip
 xcasn vcas enb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the cascodes off in power-down
 xcasp vcas enb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode gates at VDD when on, about 3 ns into the decap
 xcvcas vcas VSS cap_cmim w=15u l=15u $ AC ground for the cascode gates, 0.34 pF
@@ -15,23 +15,23 @@ xcvg vg VSS cap_cmim w=18u l=18u $ 0.49 pF, filters the bias noise, 2 ns with th
 
 * gate feeds with fast-start bypass
 xrfp vg gp VSS rppd w=0.5u l=19u b=0 $ 10 kohm, 10 ns with the coupling capacitor
-xrfn vg gn VSS rppd w=0.5u l=19u b=0
+xrfn vg gn VSS rppd w=0.5u l=19u b=0 $ matches xrfp
 xbyp gp fs vg VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ shorts the feed while fs is high
-xbyn gn fs vg VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbyn gn fs vg VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xbyp
 
 * input coupling
 xccp rfp gp cap_cmim w=26u l=26u $ 1 pF against about 40 fF of gate, 0.3 dB loss
-xccn rfn gn cap_cmim w=26u l=26u
+xccn rfn gn cap_cmim w=26u l=26u $ matches xccp
 
 * common-source pair with cascodes
 xm1 xp gp VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ gm/Id near 8 at 1 mA, 8 mS a side
-xm2 xn gn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u
+xm2 xn gn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ matches xm1
 xm3 dp vcas xp VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ cascode, same density as the input device
-xm4 dn vcas xn VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u
+xm4 dn vcas xn VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ matches xm3
 
 * drain capacitors of the primary tank
 xcdp dp VDD cap_cmim w=15.5u l=15.5u $ 0.36 pF, with about 40 fF of device and wire near 0.4 pF
-xcdn dn VDD cap_cmim w=15.5u l=15.5u
+xcdn dn VDD cap_cmim w=15.5u l=15.5u $ matches xcdp
 
 * wire loads
 xwgp gp VSS cparasitic c=8f
