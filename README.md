@@ -77,11 +77,12 @@ The figures below come from one `signoff run signoff/giefoldmixer.toml` of commi
 | monitor_mismatch, 10 samples at tt | at most 1.5 dB | 0.52 (worst) | | | | yes |
 | cmfb_stability, phase margin | at least 45 deg | 68.0 | 75.6 | 73.5 | 64.5 | yes |
 | bias_startup, slowest case | at most 150 ns | 9.2 | 11.3 | 9.8 | 8.9 | yes |
+| powerup_word (project row, from the clean-clone run) | 0 errors | 0 | | | 0 | yes |
 | iip3, model_gain | | | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | | not built |
 | nf_dsb (stretch) | at most 14 dB | | | | | not built |
 
-Every row that is missed or not built stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. That run ended `SIGNOFF FAIL` only because the pending list was not yet written; with it the verdict is `SIGNOFF OPEN`.
+Every row that is missed or not built stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. That first run ended `SIGNOFF FAIL` because the pending list was not yet written. `.ci/run` on a clean clone of commit e16656d, with the pending list, an empty HOME and the shared folder beside it, then ended `SIGNOFF OPEN` with the same figures, after 17 minutes of wall time and 122 CPU-minutes.
 
 The CPU time of each bench at tt, taken from the same run's file times with one ngspice thread a run and eight runs at once, is given below. The wakeup bench holds a reference run and a wake run, and is above the 5 core-minute aim of the plan.
 
@@ -93,8 +94,6 @@ The CPU time of each bench at tt, taken from the same run's file times with one 
 | cmfb_loop | 55 s |
 | bias_start | 50 s |
 | powerdown (ff_hot) | 9 s |
-
-The whole `signoff run` took 16 minutes of wall time on 8 cores.
 
 Other benches run while designing (each with `make BENCH CORNER=...`, figures in `doc/design_notes.md`):
 
