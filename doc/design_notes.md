@@ -12,7 +12,7 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The transconductor drew 1.23 mA a side.** The 1:20 diode copy runs at VDS = VGS while the input devices see about 0.5 V, and the difference in channel-length modulation raised the copy. The diode is now 1.5 um (about 1:16), which gave 0.98 mA.
 
-**The sink and the buffer left saturation at ss_cold.** The first opcheck at ss_cold (`make opcheck CORNER=ss_cold`, before the change below) gave a sink VDS of 77 mV against a VDSAT of 179 mV, and a buffer VDS of 136 mV against 245 mV, with the IF common mode at 0.627 V and the transconductor drains no lower than 1.047 V. The buffer gate replica took its current from the constant-gm core, which falls to two thirds at cold, so the sink drop followed it down. The replica current now comes from the threshold-referenced source, the buffer pair is twice as wide (20 um) to lower its VDSAT, and the sink is 160 um so that it saturates lower. The transformer was resized for the lower buffer input resistance (`make transformer`, 170 ohm, A_i = 1.087). After the change the tt conversion run gave 10.44 dB and 5.55 mW. The figures of the VDSAT measure (PSP's vdss) hardly moved with width, and the averages include the dips while the quad commutates, so the opcheck margins read low. This case is still open and is listed.
+**The sink and the buffer left saturation at ss_cold.** The first opcheck at ss_cold (`make opcheck CORNER=ss_cold`, before the change below) gave a sink VDS of 77 mV against a VDSAT of 179 mV, and a buffer VDS of 136 mV against 245 mV, with the IF common mode at 0.627 V and the transconductor drains no lower than 1.047 V. The buffer gate replica took its current from the constant-gm core, which falls to two thirds at cold, so the sink drop followed it down. The replica current now comes from the threshold-referenced source, the buffer pair is twice as wide (20 um) to lower its VDSAT, and the sink is 160 um so that it saturates lower. The transformer was resized for the lower buffer input resistance (`make transformer`, 170 ohm, A_i = 1.087). After the change a tt conversion run in a scratch copy, before the CMFB changes below, gave 10.44 dB and 5.55 mW; the final figures are in the README. The figures of the VDSAT measure (PSP's vdss) hardly moved with width, and the averages include the dips while the quad commutates, so the opcheck margins read low. This case is still open and is listed.
 
 **The gain fell below 8 dB at the slow corners.** The wakeup bench, run once at ss_cold and ss_hot before the buffer change above, gave a settled gain of 7.57 dB and 6.26 dB, with wake-up times of 102 ns and 84 ns (10.29 dB and 54 ns at tt). The wake-up rows hold there, and the gain at the slow corners is listed.
 
@@ -26,6 +26,8 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The CMFB drew 216 nA in power-down at ff_hot.** The IF floats near VDD in power-down, so the sense-side error device stayed on, and each tail was the only off device in its path. The sense node is now pulled to VSS in power-down (xcmoff).
 
+**An operating point at ss_cold returned NaN once.** Right after the buffer change, the opcheck bench at ss_cold stopped with "Transient op failed, timestep too small", every node at NaN after gmin and source stepping had failed. A plain `op` of the same circuit converged, and each of the three changes reverted alone also converged. The cause was not found. The failure did not come back after the CMFB changes below, and every bench has since run at ss_cold, but the operating point there may be fragile.
+
 ## Simulation time
 
 **A conversion run at tt took 16 minutes.** Two causes were found with 30 ns runs and `rusage`. Any XSPICE device makes ngspice reduce trtol to 1, which no option overrides, and with reltol at 1e-4 the run took 20,400 time points for 30 ns. With default reltol and no XSPICE device it took 3,850. The kit-cell netlist of the test word takes as few points but four times the work for each, because of its 16 flip-flops. Benches in which TRSTN stays low therefore use `rtl/ctrl_idle.spice`, the test word's input and output buffers with the register at its reset value, and the configuration keeps the default reltol with Gear integration. A conversion run then took 3 min 21 s, and its gain moved by 0.04 dB against reltol 1e-4 (10.29 against 10.33 dB).
@@ -35,6 +37,12 @@ Each entry is a failure met while the first cut was built, with its cause and it
 **d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
 
 ## Test word
+
+**The first monitor command read MON at 0.45 uV.** It ran ngspice from the project root, so d_cosim found no Icarus image at `./ctrl.vvp`, printed "mismatched XSPICE/co-simulator input counts: 4/0" and left the word at zero. The command now runs each deck in its own run folder and fails on that message.
+
+**A monitor fit run would have refitted on every mismatch sample.** `make monitor-fit` first ran the bench without `--samples 0`, so each of the ten samples would have rewritten the fit file. The run was stopped before it finished, the target now passes `--samples 0`, and the command refuses to fit away from tt or on a sample.
+
+**A `.meas ... param=` after a `tran` in `.control` failed** ("insertnumber: fails"), because ngspice evaluates it a second time at the end. Power and power-down figures are measured inside `.control`.
 
 **Every TCK edge shifted twice under d_cosim.** An adc_bridge with in_low below in_high passes an unknown on every edge, and Icarus counts both 0 to x and x to 1 as rising edges. The bridge has one threshold, at half the supply.
 
