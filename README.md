@@ -82,7 +82,7 @@ The figures below come from one `signoff run signoff/giefoldmixer.toml` of commi
 | logic_bench, logic_reset, flow rows | | | | | | not built |
 | nf_dsb (stretch) | at most 14 dB | | | | | not built |
 
-Every row that is missed or not built stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. That first run ended `SIGNOFF FAIL` because the pending list was not yet written. `.ci/run` on a clean clone of commit e16656d, with the pending list, an empty HOME and the shared folder beside it, then ended `SIGNOFF OPEN` with the same figures, after 17 minutes of wall time and 122 CPU-minutes.
+Every row that is missed or not built stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. That first run ended `SIGNOFF FAIL` because the pending list was not yet written. `.ci/run` on a clean clone of commit e16656d, with the pending list, an empty HOME and the shared folder beside it, then ended `SIGNOFF OPEN` with the same figures, after 17 minutes of wall time and 122 CPU-minutes. A second clean-clone run of commit 0f7d989 ended the same way with identical figures.
 
 The CPU time of each bench at tt, taken from the same run's file times with one ngspice thread a run and eight runs at once, is given below. The wakeup bench holds a reference run and a wake run, and is above the 5 core-minute aim of the plan.
 
