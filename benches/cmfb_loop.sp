@@ -9,11 +9,8 @@
 .subckt held_mixer VDD VSS run hold_p hold_m rfp rfn lop lon ifp ifn vga vgb
 xon on VDD VSS sg13g2_tiehi
 xbias VDD VSS on ib_gm ib_sink ib_cg vref fs bias
-xgm VDD VSS on fs rfp rfn dp dn ib_gm vcas gm_stage
+xcore VDD VSS on on fs ib_gm vcas ib_cg ib_sink rfp rfn dp dn sp sn ct lo_p lo_m ifp ifn vgb mixer_core
 xtr dp dn VDD sp sn ct transformer
-xcg VDD VSS on ib_cg ib_sink sp sn qp qn ct cg_buffer
-xquad VSS lo_p lo_m qp qn ifp ifn quad
-xload VDD VSS vgb ifp ifn if_load
 xcmfb VDD VSS on ifp ifn vref ib_sink vga cmfb
 xlop VDD VSS lop run hold_p lo_p lo_buffer
 xlon VDD VSS lon run hold_m lo_m lo_buffer

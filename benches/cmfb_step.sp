@@ -9,11 +9,8 @@
 xon on VDD VSS sg13g2_tiehi
 xoff off VDD VSS sg13g2_tielo
 xbias VDD VSS on ib_gm ib_sink ib_cg vref fs bias
-xgm VDD VSS on fs rfp rfn dp dn ib_gm vcas gm_stage
+xcore VDD VSS on on fs ib_gm vcas ib_cg ib_sink rfp rfn dp dn sp sn ct lo_p lo_m ifp ifn vg mixer_core
 xtr dp dn VDD sp sn ct transformer
-xcg VDD VSS on ib_cg ib_sink sp sn qp qn ct cg_buffer
-xquad VSS lo_p lo_m qp qn ifp ifn quad
-xload VDD VSS vg ifp ifn if_load
 xcmfb VDD VSS on ifp ifn vref ib_sink vg cmfb
 xlop VDD VSS lop on off lo_p lo_buffer
 xlon VDD VSS lon on off lo_m lo_buffer

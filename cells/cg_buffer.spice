@@ -20,10 +20,4 @@ xcgate ib_cg VSS cap_cmim w=18u l=18u $ 0.49 pF AC ground for the buffer gates, 
 * common-gate pair
 xm1 dp ib_cg sp VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ 0.6 mA near weak inversion, about 170 ohm into the secondary, wide to lower VDSAT
 xm2 dn ib_cg sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ matches xm1
-
-* wire loads
-xwsp sp VSS cparasitic c=10f
-xwsn sn VSS cparasitic c=10f
-xwdp dp VSS cparasitic c=10f
-xwdn dn VSS cparasitic c=10f
 .ends cg_buffer

@@ -52,11 +52,8 @@ xe11 bias_en any_n VDD VSS sg13g2_inv_1
 xbias VDD VSS bias_en ib_gm ib_sink ib_cg vref fs bias
 
 * signal path
-xgm VDD VSS gm_en fs RFP RFN dp dn ib_gm vcas gm_stage
+xcore VDD VSS gm_en sw_en fs ib_gm vcas ib_cg ib_sink RFP RFN dp dn sp sn ct lo_p lo_m IFP IFN vgl mixer_core
 xtr dp dn VDD sp sn ct transformer
-xcg VDD VSS sw_en ib_cg ib_sink sp sn qp qn ct cg_buffer
-xquad VSS lo_p lo_m qp qn IFP IFN quad
-xload VDD VSS vgl IFP IFN if_load
 xcmfb VDD VSS sw_en IFP IFN vref ib_sink vgl cmfb
 
 * LO buffers
@@ -75,8 +72,6 @@ xwdp dp VSS cparasitic c=20f
 xwdn dn VSS cparasitic c=20f
 xwsp sp VSS cparasitic c=20f
 xwsn sn VSS cparasitic c=20f
-xwqp qp VSS cparasitic c=10f
-xwqn qn VSS cparasitic c=10f
 xwifp IFP VSS cparasitic c=30f
 xwifn IFN VSS cparasitic c=30f
 xwmon MON VSS cparasitic c=30f

@@ -32,10 +32,4 @@ xm4 dn vcas xn VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u p
 * drain capacitors of the primary tank
 xcdp dp VDD cap_cmim w=15.5u l=15.5u $ 0.36 pF, with about 40 fF of device and wire near 0.4 pF
 xcdn dn VDD cap_cmim w=15.5u l=15.5u $ matches xcdp
-
-* wire loads
-xwgp gp VSS cparasitic c=8f
-xwgn gn VSS cparasitic c=8f
-xwdp dp VSS cparasitic c=15f
-xwdn dn VSS cparasitic c=15f
 .ends gm_stage

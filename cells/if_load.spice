@@ -8,8 +8,4 @@ xmn ifn vg VDD VDD sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=23.64u pd=3
 * IF filter
 xcfp ifp VSS cap_cmim w=26u l=26u $ 1 pF a side, IF pole near 90 MHz with the 2 kohm and 0.5 pF load
 xcfn ifn VSS cap_cmim w=26u l=26u $ matches xcfp
-
-* wire loads
-xwifp ifp VSS cparasitic c=20f
-xwifn ifn VSS cparasitic c=20f
 .ends if_load

@@ -6,8 +6,4 @@ xm1 ifp lop dp VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd
 xm2 ifn lon dp VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u $ matches xm1
 xm3 ifn lop dn VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u $ matches xm1
 xm4 ifp lon dn VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u $ matches xm3
-
-* wire loads of the crossed LO routing
-xwlop lop VSS cparasitic c=12f
-xwlon lon VSS cparasitic c=12f
 .ends quad
