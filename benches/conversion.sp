@@ -12,8 +12,18 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd)
 tran 5p 300n 0 10p
 let supply_mw = -v(vdd)*i(vdd)*1000
 meas tran power_mw avg supply_mw from=100n to=300n
+
+* running IF common mode against its 0.6 V target
+let if_cm = (v(ifp) + v(ifn))/2
+meas tran if_cm_v avg if_cm from=100n to=300n
+let if_cm_offset_mv = 1000*(if_cm_v - 0.6)
+echo "if_cm_offset_mv = $&if_cm_offset_mv"
+
+* differential IF and RF for the gain
+let if_diff = v(ifp) - v(ifn)
+let rf_diff = v(rfp) - v(rfn)
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.dat v(ifp)-v(ifn) v(rfp)-v(rfn)
+wrdata conversion.dat if_diff rf_diff
 .endc
 .end

@@ -41,13 +41,17 @@ alterparam ten=0
 alterparam enhigh=1
 reset
 tran 5p 200n 0 10p
-wrdata wakeup_reference.dat v(ifp)-v(ifn) v(rfp)-v(rfn)
+let if_diff = v(ifp) - v(ifn)
+let rf_diff = v(rfp) - v(rfn)
+wrdata wakeup_reference.dat if_diff rf_diff
 
 * wake-up run from power-down
 alterparam ten=20n
 alterparam enhigh=0
 reset
 tran 5p 370n 0 10p
-wrdata wakeup.dat v(ifp)-v(ifn) v(rfp)-v(rfn)
+let if_diff = v(ifp) - v(ifn)
+let rf_diff = v(rfp) - v(rfn)
+wrdata wakeup.dat if_diff rf_diff
 .endc
 .end

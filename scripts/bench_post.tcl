@@ -5,19 +5,27 @@ set lo_period [expr {1.0 / 2.44e9}]
 set if_freq 25e6
 set rf_freq 2.465e9
 
+set reference_min 120e-9
+
 # Gain over a window of whole IF and RF periods
 proc window_gain {data from to} {
     set times [lindex [dict get $data columns] 0]
-    set if_amp [measure::amplitude $times [measure::column $data 1] $::if_freq $from $to]
-    set rf_amp [measure::amplitude $times [measure::column $data 2] $::rf_freq $from $to]
+    set if_amp [measure::amplitude $times [measure::column $data if_diff] $::if_freq $from $to]
+    set rf_amp [measure::amplitude $times [measure::column $data rf_diff] $::rf_freq $from $to]
     puts [format "window %.4g..%.4g s: IF %.6g V, RF %.6g V" $from $to $if_amp $rf_amp]
     return [list [expr {20.0 * log10($if_amp / $rf_amp)}] $rf_amp]
 }
 
 # Mean of the IF half-period peaks in the last 80 ns
+# A run from the operating point still settles for some tens of ns, so a
+# shorter reference is refused rather than averaged.
 proc final_amplitude {data en} {
     set times [lindex [dict get $data columns] 0]
-    lassign [measure::smooth $times [measure::column $data 1] $::lo_period] times values
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    if {$span < $::reference_min} {
+        error [format "reference run spans %.4g s, shorter than %.4g s" $span $::reference_min]
+    }
+    lassign [measure::smooth $times [measure::column $data if_diff] $::lo_period] times values
     set peaks [measure::envelope $times $values $en $::if_freq]
     set start [expr {[lindex $times end] - 80e-9}]
     set sum 0.0
@@ -60,7 +68,7 @@ proc wakeup {folder} {
 
     set data [measure::read_data [file join $folder wakeup.dat]]
     measure::figure settled_gain_db [lindex [window_gain $data 170e-9 370e-9] 0]
-    set result [measure::wake [lindex [dict get $data columns] 0] [measure::column $data 1] \
+    set result [measure::wake [lindex [dict get $data columns] 0] [measure::column $data if_diff] \
         20e-9 $::if_freq final $final smooth $::lo_period]
     puts [format "%s crossing of the band %.4g..%.4g" [dict get $result edge] \
         [dict get $result low] [dict get $result high]]

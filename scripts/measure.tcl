@@ -32,6 +32,11 @@ proc measure::read_data {path} {
     set text [read $channel]
     close $channel
 
+    # Refuse a file cut short, whose last number may be cut inside its digits
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        error "$path does not end with a full line, so it was cut short"
+    }
+
     set names {}
     set columns {}
     set width 0

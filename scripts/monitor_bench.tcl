@@ -92,7 +92,9 @@ proc main {} {
         "tran 5p 300n 0 10p"
         "set wr_singlescale"
         "set wr_vecnames"
-        "wrdata monitor_gain.dat v(ifp)-v(ifn) v(rfp)-v(rfn)"
+        "let if_diff = v(ifp) - v(ifn)"
+        "let rf_diff = v(rfp) - v(rfn)"
+        "wrdata monitor_gain.dat if_diff rf_diff"
         .endc
     } \n]
     write_deck [file join $folder gain.sp] "monitor gain run at $corner" \

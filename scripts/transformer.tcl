@@ -4,9 +4,17 @@ namespace eval transformer {
     variable pi [expr {acos(-1.0)}]
 
     # Set the defaults. The input power pin is in dBm referred to 100 ohm
-    # differential, and dropmax is the largest primary half-winding drop.
+    # differential, dropmax is the largest primary half-winding drop, and kh
+    # couples the two halves of one winding.
     variable defaults {
-        f 2.44e9 k 0.7 q 8 idc_p 1e-3 idc_s 0.6e-3 gm 8e-3 pin -30 dropmax 0.03
+        f 2.44e9 k 0.7 q 8 idc_p 1e-3 idc_s 0.6e-3 gm 8e-3 pin -30 dropmax 0.03 kh 0.5
+    }
+
+    # Bound the command line to the range of this product, so that a unit
+    # slip (0.41 typed for 0.41 pF) or a missing coupling is refused.
+    variable ranges {
+        c {10e-15 10e-12} rin {10 5000} f {0.5e9 10e9} k {0.3 0.95} q {2 50}
+        kh {0 0.9} idc_p {0 10e-3} idc_s {0 10e-3} gm {0 0.1} pin {-60 0}
     }
 }
 
@@ -73,6 +81,7 @@ proc transformer::settings {options} {
         if {$q <= 0} { error "Q must be positive, got $q" }
         if {$idc_p < 0 || $idc_s < 0} { error "DC currents must not be negative" }
         if {$gm < 0} { error "gm must not be negative, got $gm" }
+        if {$kh < 0 || $kh >= 1} { error "half-winding coupling must be in 0 <= kh < 1, got $kh" }
     }
     return $merged
 }
@@ -176,10 +185,31 @@ proc transformer::report {design} {
     return [join $lines \n]
 }
 
+# Refuse a command-line value outside the product's range
+proc transformer::in_range {options} {
+    variable ranges
+    dict for {name value} $options {
+        if {![dict exists $ranges $name]} {
+            continue
+        }
+        lassign [dict get $ranges $name] low high
+        if {![finite $value]} {
+            error "-$name expects a number, got '$value'"
+        }
+        if {$value < $low || $value > $high} {
+            error [format "-%s %s is outside %g..%g" $name $value $low $high]
+        }
+    }
+}
+
 # Write the subcircuit of both sides
+# The sized L is the inductance of a half winding in differential mode. With
+# the halves coupled by kh, each drawn half is L/(1 + kh), so the differential
+# mode is unchanged and the common mode sees L(1 - kh)/(1 + kh).
 proc transformer::write_cell {path design arguments} {
     dict with design {
-        set lv [format %.6g $l]
+        set lv [format %.6g [expr {$l / (1.0 + $kh)}]]
+        set leff [format %.4g [expr {$l * 1e9}]]
         set rv [format %.6g $r]
         set cf [format %.3g [expr {$c * 1e12}]]
         set fg [format %.4g [expr {$f * 1e-9}]]
@@ -187,21 +217,30 @@ proc transformer::write_cell {path design arguments} {
         set is [format %.3g [expr {$idc_s * 1e3}]]
         set qv [format %.4g $q]
         set kv [format %.4g $k]
+        set khv [format %.4g [expr {-$kh}]]
+        set kxv [format %.4g [expr {-$k * $kh}]]
     }
     set lines [list \
         "* Transformer, written by scripts/transformer.tcl [join $arguments]" \
         "" \
         "* The kit has no inductor device, so this is a behavioural lumped model built" \
-        "* from ideal L, R and K elements. The two halves of a winding are not coupled." \
+        "* from ideal L, R and K elements. Every half winding is coupled to the other" \
+        "* three. Each half runs from its end to the centre tap, so the couplings" \
+        "* across the centre tap are negative." \
         ".subckt transformer p1 p2 pct s1 s2 sct"]
     foreach side {1 2} {
         lappend lines "" "* side $side" \
-            "lp$side p$side np$side $lv \$ resonates $cf pF with the loaded secondary at $fg GHz" \
+            "lp$side p$side np$side $lv \$ $leff nH in differential mode, resonates $cf pF with the loaded secondary at $fg GHz" \
             "rp$side np$side pct $rv \$ wL/Q at Q = $qv, carries $ip mA" \
             "ls$side s$side ns$side $lv \$ 1:1 with the primary half" \
             "rs$side ns$side sct $rv \$ wL/Q at Q = $qv, carries $is mA" \
             "k$side lp$side ls$side $kv \$ coupling of the lumped model"
     }
+    lappend lines "" "* couplings across the centre taps" \
+        "kp lp1 lp2 $khv \$ primary halves" \
+        "ks ls1 ls2 $khv \$ secondary halves" \
+        "kx1 lp1 ls2 $kxv \$ primary to the far secondary half" \
+        "kx2 lp2 ls1 $kxv \$ primary to the far secondary half"
     lappend lines "" ".ends transformer"
 
     set channel [open $path w]
@@ -211,7 +250,7 @@ proc transformer::write_cell {path design arguments} {
 
 # Run the command line
 proc transformer::main {argv} {
-    set names {-c c -rin rin -f f -k k -q q -idc_p idc_p -idc_s idc_s -gm gm -pin pin}
+    set names {-c c -rin rin -f f -k k -q q -idc_p idc_p -idc_s idc_s -gm gm -pin pin -kh kh}
     set options {}
     set arguments {}
     set out {}
@@ -224,7 +263,7 @@ proc transformer::main {argv} {
             continue
         }
         if {![dict exists $names $flag]} {
-            error "unknown option '$flag'; use -c, -rin, -f, -k, -q, -idc_p, -idc_s, -gm, -pin, -write"
+            error "unknown option '$flag'; use -c, -rin, -f, -k, -q, -idc_p, -idc_s, -gm, -pin, -kh, -write"
         }
         dict set options [dict get $names $flag] $value
         lappend arguments $flag $value
@@ -234,6 +273,7 @@ proc transformer::main {argv} {
             error "-$required is required"
         }
     }
+    in_range $options
     set c [dict get $options c]
     set rin [dict get $options rin]
     dict unset options c

@@ -98,13 +98,16 @@ test "command line prints the figures and writes the cell" {
     check {[lsearch -exact $lines ".subckt transformer p1 p2 pct s1 s2 sct"] > 0} "no .subckt line"
     check {[lindex $lines end] eq ".ends transformer"} "last line [lindex $lines end]"
     set elements [lsearch -all -inline -regexp $lines {^[lrk]}]
-    check {[llength $elements] == 10} "[llength $elements] elements"
+    check {[llength $elements] == 14} "[llength $elements] elements"
     foreach element $elements {
         lassign $element name node1 node2 value
         switch -glob -- $name {
-            l* { near $value 10.595e-9 1e-4 "for $name" }
+            l* { near $value [expr {10.595e-9 / 1.5}] 1e-4 "for $name" }
             r* { near $value 20.304 1e-4 "for $name" }
-            k* { near $value 0.7 1e-9 "for $name" }
+            k1 - k2 { near $value 0.7 1e-9 "for $name" }
+            kp - ks { near $value -0.5 1e-9 "for $name" }
+            kx* { near $value -0.35 1e-9 "for $name" }
+            default { error "unexpected element $name" }
         }
     }
     check {[lsearch -exact $lines "k1 lp1 ls1 0.7 \$ coupling of the lumped model"] > 0} "k1 line"
@@ -129,4 +132,32 @@ test "garbled arguments fail" {
     }
     lassign [run_script transformer.tcl -c abc -rin 250] code output
     check {[string match "*-c expects a number*abc*" $output]} $output
+}
+
+test "command line refuses a unit slip and a missing coupling" {
+    set path [file join $::scratch slip.spice]
+    foreach {arguments pattern} {
+        {-c 0.41 -rin 170} "*-c 0.41 is outside*"
+        {-c 0.41e-12 -rin 170 -k 0} "*-k 0 is outside*"
+        {-c 0.41e-12 -rin 0.17} "*-rin 0.17 is outside*"
+        {-c 0.41e-12 -rin 170 -f 2.44} "*-f 2.44 is outside*"
+    } {
+        lassign [run_script transformer.tcl {*}$arguments -write $path] code output
+        check {$code != 0} "exit 0 for $arguments: $output"
+        check {[string match $pattern $output]} $output
+        check {![file exists $path]} "a cell was written for $arguments"
+    }
+}
+
+test "halves coupled by kh keep the differential inductance" {
+    set path [file join $::scratch halves.spice]
+    lassign [run_script transformer.tcl -c 0.4e-12 -rin 250 -kh 0.3 -write $path] code output
+    check {$code == 0} "exit $code: $output"
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set line [lsearch -inline -glob $lines "lp1 *"]
+    near [lindex $line 3] [expr {10.595e-9 / 1.3}] 1e-4 "for lp1"
+    near [lindex [lsearch -inline -glob $lines "kp *"] 3] -0.3 1e-9 "for kp"
+    near [lindex [lsearch -inline -glob $lines "kx2 *"] 3] -0.21 1e-9 "for kx2"
 }
