@@ -1,15 +1,27 @@
 # giefoldmixer build and benches
 
 CONFIG := signoff/giefoldmixer.toml
+CORE_CONFIG := signoff/core.toml
 CORNER ?= tt
+CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/giefoldmixer.limits.toml)
 SIM = signoff sim $(CONFIG)
-BENCHES_TT := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup
+BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block \
+	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup
+CROSSING_BENCHES := bias_block lo_buffer_block cmfb_step ctrl_gates opcheck conversion
 
-.PHONY: all build test check signoff clean transformer monitor-fit $(BENCHES_TT) powerdown
+.PHONY: help all build test check signoff clean transformer monitor-fit monitor-samples crossings \
+	corner-check rf-common-mode $(BENCHES) powerdown
 
+## help: list the targets (the default)
+help:
+	@echo "giefoldmixer targets (CPU time at tt in brackets; CORNER=$(CORNER), one of: $(CORNERS))"
+	@sed -n 's/^## \([^:]*\): \(.*\)/  make \1\t\2/p' $(MAKEFILE_LIST) | expand -t 28
+	@echo "  make BENCH [CORNER=..]    one bench at one corner: $(BENCHES)"
+
+## all: build, then conversion and wakeup at CORNER [13 min]
 all: build conversion wakeup
 
-# Test word: Icarus image for d_cosim and the kit-cell netlist
+## build: test word for d_cosim and as kit cells [10 s]
 build: build/ctrl.vvp build/ctrl_gates.spice
 
 build/ctrl.vvp: rtl/ctrl.sv
@@ -23,31 +35,48 @@ build/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 build/ctrl_gates.spice: build/ctrl_synth.v scripts/ctrl_netlist.tcl
 	tclsh scripts/ctrl_netlist.tcl build/ctrl_synth.v $@
 
-# Transformer block, committed; rerun after a change of drain capacitance or buffer input
+## transformer: resize the transformer and rewrite cells/transformer.spice [1 s]
 transformer:
 	tclsh scripts/transformer.tcl -c 0.41e-12 -rin 170 -write cells/transformer.spice
 
-# One bench at one corner (make conversion CORNER=ss_cold)
-$(BENCHES_TT): build
+# Refuse an unknown corner before signoff empties the earlier results of a bench
+corner-check:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 1;; esac
+
+$(BENCHES): corner-check build
 	$(SIM) $@ --corner $(CORNER)
 
+## powerdown: power-down current at ff_hot [10 s]
 powerdown: build
 	$(SIM) powerdown --corner ff_hot
 
-# Monitor fit at typical, committed
+## monitor-fit: run the monitor at tt and rewrite signoff/monitor_fit.tcl [5 min]
 monitor-fit: build
 	MONITOR_FIT_OUT=$(CURDIR)/signoff/monitor_fit.tcl $(SIM) monitor --corner tt --samples 0
 
+## monitor-samples: 30 fixed-seed mismatch samples of the monitor at tt, into doc/monitor_samples.md [150 min]
+monitor-samples: build
+	tclsh scripts/monitor_samples.tcl -samples 30 -out doc/monitor_samples.md
+
+## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [40 min]
+crossings: build
+	tclsh scripts/crossings.tcl -out doc/crossings.md $(CROSSING_BENCHES)
+
+## test: tests of the sizing routine and the measurements [10 s]
 test:
 	tclsh tests/run_tests.tcl
 
+## signoff: signoff run on every configuration in signoff/ [20 min on 8 cores]
 signoff: build
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
 
+## check: build, test, then sign off (the project's test command)
 check: build test signoff
 
+## clean: remove build/
 clean:
 	rm -rf build

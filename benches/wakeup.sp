@@ -7,7 +7,7 @@
 .param vdd=1.2
 
 * EN and LO start at ten; a reference run sets ten to zero and starts from its operating point
-.param ten=20n
+.param ten=10n
 .param enhigh=0
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 {enhigh*vdd} {ten} {enhigh*vdd} {ten+50p} {vdd})
@@ -40,16 +40,16 @@ set wr_vecnames
 alterparam ten=0
 alterparam enhigh=1
 reset
-tran 5p 200n 0 10p
+tran 5p 120n 0 10p
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
 wrdata wakeup_reference.dat if_diff rf_diff
 
 * wake-up run from power-down
-alterparam ten=20n
+alterparam ten=10n
 alterparam enhigh=0
 reset
-tran 5p 370n 0 10p
+tran 5p 260n 0 10p
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
 wrdata wakeup.dat if_diff rf_diff

@@ -6,6 +6,8 @@ set if_freq 25e6
 set rf_freq 2.465e9
 
 set reference_min 120e-9
+set wake_en 10e-9
+set settled_span 120e-9
 
 # Gain over a window of whole IF and RF periods
 proc window_gain {data from to} {
@@ -14,6 +16,23 @@ proc window_gain {data from to} {
     set rf_amp [measure::amplitude $times [measure::column $data rf_diff] $::rf_freq $from $to]
     puts [format "window %.4g..%.4g s: IF %.6g V, RF %.6g V" $from $to $if_amp $rf_amp]
     return [list [expr {20.0 * log10($if_amp / $rf_amp)}] $rf_amp]
+}
+
+# Gain over the last three IF periods of a run
+# The IF is first averaged over one LO period, which removes the LO feed-through
+# that a window of whole IF periods alone would not, and the RF is taken over the
+# whole RF periods that fit in the same span.
+proc settled_gain {data} {
+    set times [lindex [dict get $data columns] 0]
+    lassign [measure::smooth $times [measure::column $data if_diff] $::lo_period] if_times if_values
+    set to [lindex $if_times end]
+    set from [expr {$to - $::settled_span}]
+    set if_amp [measure::amplitude $if_times $if_values $::if_freq $from $to]
+    set rf_periods [expr {floor($::settled_span * $::rf_freq)}]
+    set rf_amp [measure::amplitude $times [measure::column $data rf_diff] $::rf_freq \
+        $from [expr {$from + $rf_periods / $::rf_freq}]]
+    puts [format "settled window %.4g..%.4g s: IF %.6g V, RF %.6g V" $from $to $if_amp $rf_amp]
+    return [expr {20.0 * log10($if_amp / $rf_amp)}]
 }
 
 # Mean of the IF half-period peaks in the last 80 ns
@@ -67,9 +86,9 @@ proc wakeup {folder} {
     measure::figure final_amp $final
 
     set data [measure::read_data [file join $folder wakeup.dat]]
-    measure::figure settled_gain_db [lindex [window_gain $data 170e-9 370e-9] 0]
+    measure::figure settled_gain_db [settled_gain $data]
     set result [measure::wake [lindex [dict get $data columns] 0] [measure::column $data if_diff] \
-        20e-9 $::if_freq final $final smooth $::lo_period]
+        $::wake_en $::if_freq final $final smooth $::lo_period]
     puts [format "%s crossing of the band %.4g..%.4g" [dict get $result edge] \
         [dict get $result low] [dict get $result high]]
     measure::figure wake_ns [expr {[dict get $result wake] * 1e9}]

@@ -98,9 +98,9 @@ set rise [list tau [list expr "min(1.0, max(0.0, (\$tau - 10e-9) / 60e-9)) * $if
 test "wake-up and settled gain of a known envelope" {
     set folder [file join $::scratch wake]
     file mkdir $folder
-    lassign [mixer_wave 200e-9 -1.0 $steady] ref_t ref_if ref_rf
+    lassign [mixer_wave 120e-9 -1.0 $steady] ref_t ref_if ref_rf
     write_columns [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
-    lassign [mixer_wave 370e-9 20e-9 $rise] wake_t wake_if wake_rf
+    lassign [mixer_wave 260e-9 10e-9 $rise] wake_t wake_if wake_rf
     write_columns [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
     lassign [post wakeup $folder] code output
     check {$code == 0} $output
@@ -117,7 +117,7 @@ test "a reference run cut to 25 ns fails" {
     file mkdir $folder
     lassign [mixer_wave 25e-9 -1.0 $steady] ref_t ref_if ref_rf
     write_columns [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
-    lassign [mixer_wave 370e-9 20e-9 $rise] wake_t wake_if wake_rf
+    lassign [mixer_wave 260e-9 10e-9 $rise] wake_t wake_if wake_rf
     write_columns [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
     lassign [post wakeup $folder] code output
     check {$code != 0} $output

@@ -1,0 +1,109 @@
+# Crossing runs
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set config benches/crossings.toml
+set corners {ss_cold_typ ff_hot_low ff_cold_high ss_passives_bcs ff_passives_wcs}
+
+# Read the corner settings from the configuration
+proc corner_settings {name} {
+    set channel [open [file join $::root $::config] r]
+    set text [read $channel]
+    close $channel
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        if {[regexp "name = \"$name\"" $block]} {
+            set fields {}
+            foreach key {process vdd temp res cap} {
+                if {[regexp -line "^$key = \"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                    lappend fields "$key $value"
+                }
+            }
+            return [join $fields {, }]
+        }
+    }
+    error "corner $name is not in $::config"
+}
+
+# Run one bench at one corner and keep its figure line, its row lines and its verdict
+proc run_bench {bench corner} {
+    set out [file join build crossings $bench.$corner]
+    puts "running $bench at $corner"
+    flush stdout
+    set failed [catch {exec signoff sim $::config $bench --corner $corner --out $out 2>@1} output]
+    set figures {}
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp "^$bench $corner: (.*)$" $line -> text]} {
+            set figures $text
+        } elseif {[regexp {^row (\S+), (.*)$} $line -> row text]} {
+            lappend rows "$row: $text"
+        }
+    }
+    if {$failed} {
+        set status "failed: [lindex [split [string trim $output] \n] end]"
+    } elseif {$figures eq ""} {
+        set status "failed: no figure line"
+    } elseif {[lsearch -glob $rows "*missed*"] >= 0} {
+        set status "row missed"
+    } else {
+        set status ran
+    }
+    return [list $status $figures $rows]
+}
+
+proc main {argv} {
+    set out {}
+    set benches {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        if {$word eq "-out"} {
+            set out [lindex $argv [incr i]]
+        } else {
+            lappend benches $word
+        }
+    }
+    if {$out eq "" || [llength $benches] == 0} {
+        error "usage: crossings.tcl -out FILE BENCH ..."
+    }
+    cd $::root
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+
+    # Run every bench at every crossing
+    set results {}
+    set misses 0
+    foreach corner $::corners {
+        foreach bench $benches {
+            set result [run_bench $bench $corner]
+            dict set results $bench $corner $result
+            if {[lindex $result 0] ne "ran"} {
+                incr misses
+            }
+        }
+    }
+
+    # Write the summary
+    set lines [list "# Crossing runs" "" \
+        "Written by `make crossings` (scripts/crossings.tcl) from `signoff sim $::config` on commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each block's shortest bench ran once at each crossing. A row marked missed is held to the limit of the specification, although no limit binds at a crossing." \
+        "" "| corner | settings |" "|---|---|"]
+    foreach corner $::corners {
+        lappend lines "| $corner | [corner_settings $corner] |"
+    }
+    foreach bench $benches {
+        lappend lines "" "## $bench" "" "| corner | status | figures | rows |" "|---|---|---|---|"
+        foreach corner $::corners {
+            lassign [dict get $results $bench $corner] status figures rows
+            lappend lines "| $corner | $status | [string map {| /} $figures] | [join $rows {<br>}] |"
+        }
+    }
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "wrote $out, $misses of [expr {[llength $benches] * [llength $::corners]}] runs failed or missed a row"
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "crossings.tcl: $message"
+    exit 1
+}
