@@ -4,10 +4,11 @@
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 {vdd} 1 {vdd})
 
-* RF at -30 dBm from 100 ohm differential, 2.465 GHz
+* RF at -30 dBm from 100 ohm differential, 2.465 GHz; rfn_sign=1 drives common mode
 .param arf=14.142m
+.param rfn_sign=-1
 vrfp rfsp 0 dc 0 sin(0 {arf/2} 2.465g)
-vrfn rfsn 0 dc 0 sin(0 {-arf/2} 2.465g)
+vrfn rfsn 0 dc 0 sin(0 {rfn_sign*arf/2} 2.465g)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 

@@ -94,6 +94,20 @@ proc wakeup {folder} {
     measure::figure wake_ns [expr {[dict get $result wake] * 1e9}]
 }
 
+# Common-mode RF into the differential IF, and the tank's common-mode swing
+proc rf_common_mode {folder} {
+    set data [measure::read_data [file join $folder rf_common_mode.dat]]
+    set times [lindex [dict get $data columns] 0]
+    lassign [measure::smooth $times [measure::column $data if_diff] $::lo_period] if_times if_values
+    set if_amp [measure::amplitude $if_times $if_values $::if_freq 140e-9 260e-9]
+    set rf_amp [measure::amplitude $times [measure::column $data rf_cm] $::rf_freq 100e-9 300e-9]
+    set drain_amp [measure::amplitude $times [measure::column $data drain_cm] $::rf_freq 100e-9 300e-9]
+    set sink_amp [measure::amplitude $times [measure::column $data sink] $::rf_freq 100e-9 300e-9]
+    measure::figure cm_to_if_db [expr {20.0 * log10($if_amp / $rf_amp)}]
+    measure::figure drain_cm_mv [expr {1e3 * $drain_amp}]
+    measure::figure sink_rf_mv [expr {1e3 * $sink_amp}]
+}
+
 if {[file normalize $::argv0] ne [file normalize [info script]]} {
     return
 }
@@ -103,7 +117,7 @@ if {[catch {
         error "usage: bench_post.tcl BENCH FOLDER"
     }
     switch -- $bench {
-        conversion - wakeup {$bench $folder}
+        conversion - wakeup - rf_common_mode {$bench $folder}
         default {error "no figures are defined for bench '$bench'"}
     }
 } message]} {
