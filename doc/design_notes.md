@@ -16,6 +16,8 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The gain fell below 8 dB at the slow corners.** The wakeup bench, run once at ss_cold and ss_hot before the buffer change above, gave a settled gain of 7.57 dB and 6.26 dB, with wake-up times of 102 ns and 84 ns (10.29 dB and 54 ns at tt). The wake-up rows hold there, and the gain at the slow corners is listed.
 
+**The transformer's common mode saw the differential tank.** The first model coupled each primary half to its own secondary half only, so a common-mode current met the same 10.8 nH and the same 2.44 GHz resonance as the differential one. The model now couples every half winding to the other three, as the centre-tapped model of Integrated Transformers in Low-Voltage RF Receivers (section 4.1, Figure 4.7) does, with the halves of a winding coupled by kh = 0.5 and each drawn half at L/(1 + kh), so the differential mode is unchanged (an AC check of both models into 170 ohm gave the same 184.8 ohm across the drains). kh is assumed, because the transformer is not drawn. The common-mode resonance moved from 2.40 to 4.17 GHz in that check. The rf_common_mode bench at tt drives both RF pins in phase at the differential amplitude: the drain common-mode swing fell from 33.9 mV with the old model to 4.7 mV, the sink node from 17.6 to 2.3 mV, and no differential IF appears in either (below -240 dB, since the schematic is symmetric).
+
 ## Common-mode loop
 
 **The first loop probe gave -62 dB of loop gain.** An `op` after a `tran` in the same ngspice session converged to a wrong point (13.5 V at a buffer source), and the AC runs were linearised around it. The cmfb_loop bench runs the operating point and both AC runs first, then the transient that averages the running stack current.
@@ -32,7 +34,7 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **A conversion run at tt took 16 minutes.** Two causes were found with 30 ns runs and `rusage`. Any XSPICE device makes ngspice reduce trtol to 1, which no option overrides, and with reltol at 1e-4 the run took 20,400 time points for 30 ns. With default reltol and no XSPICE device it took 3,850. The kit-cell netlist of the test word takes as few points but four times the work for each, because of its 16 flip-flops. Benches in which TRSTN stays low therefore use `rtl/ctrl_idle.spice`, the test word's input and output buffers with the register at its reset value, and the configuration keeps the default reltol with Gear integration. A conversion run then took 3 min 21 s, and its gain moved by 0.04 dB against reltol 1e-4 (10.29 against 10.33 dB).
 
-**The wakeup bench takes 8.2 CPU-minutes at tt**, above the aim of about 5 for a whole-circuit run, because it holds a 200 ns reference run and a 370 ns wake run (whole `signoff run` of commit 1f1da76). This is still open.
+**The wakeup bench took 8.2 CPU-minutes at tt**, above the aim of about 5 for a whole-circuit run, because it held a 200 ns reference run and a 370 ns wake run (whole `signoff run` of commit 1f1da76; 6.9 minutes at commit 46a5ccb, once the core blocks had lost their wire loads). A 20 ps step limit in place of 10 ps made the run slower (7.7 minutes, same figures), because the step is set by the truncation error at the LO edges. The reference run settles within 30 ns of its start (peaks of 0.05004 V at 30 ns against 0.05008 V at the end), so it now lasts 120 ns, and the post script refuses a reference under 120 ns. The wake run starts EN at 10 ns and ends at 260 ns. Its settled gain is taken over the last three IF periods after a moving average over one LO period, with the RF over the whole RF periods of the same span, because a window of whole IF and LO periods needs 200 ns. On the data of the old run the two windows agree within 0.002 dB (11.0592 against 11.0578 dB). `signoff sim ... wakeup --corner tt`: before (46a5ccb) 6.9 CPU-minutes, 11.059 dB, 53.34 ns; after (4514fa9, with the coupled transformer halves) 4.8 CPU-minutes, 11.053 dB, 53.25 ns.
 
 **d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
 
