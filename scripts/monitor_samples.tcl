@@ -3,17 +3,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set limit 1.5
 
-# Split 'name=value, name=value' into a dict
-proc figures {text} {
-    set result {}
-    foreach pair [split $text ,] {
-        if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
 # Mean, standard deviation and largest magnitude of a list
 proc statistics {values} {
     set count [llength $values]
@@ -58,13 +47,19 @@ proc main {argv} {
         --out build/monitor_samples]
     set failed [catch {exec {*}$command 2>@1} output]
     set runs {}
-    foreach line [split $output \n] {
-        if {[regexp {^monitor (\S+): (.*)$} $line -> where text] && $where ne "tt"} {
-            lappend runs $where [figures $text]
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set log [file join build monitor_samples spec monitor tt_sample_$sample command.log]
+        set values {}
+        if {[file isfile $log]} {
+            set channel [open $log r]
+            foreach line [split [read $channel] \n] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                    dict set values $name $value
+                }
+            }
+            close $channel
         }
-    }
-    if {[llength $runs] == 0} {
-        error "no sample figures in the output of '[join $command]':\n$output"
+        lappend runs $sample $values
     }
 
     # Tabulate every figure of every sample
@@ -75,6 +70,9 @@ proc main {argv} {
                 lappend names $name
             }
         }
+    }
+    if {[llength $names] == 0} {
+        error "no sample left figures in build/monitor_samples:\n$output"
     }
     set lines [list "# Monitor mismatch samples" "" \
         "Written by `make monitor-samples` (scripts/monitor_samples.tcl) from `[join $command]` on commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each sample draws the kit's mismatch with its own fixed seed. The monitor error limit is $::limit dB. Every sample is listed, including those that miss it." \
