@@ -38,6 +38,16 @@ powerdown: build
 monitor-fit: build
 	MONITOR_FIT_OUT=$(CURDIR)/signoff/monitor_fit.tcl $(SIM) monitor --corner tt --samples 0
 
+.PHONY: layout layout-png
+
+## Draw the mixer core into build/gds/mixer_core.gds
+layout:
+	$(PYTHON_EXE) layout/mixer_core.py
+
+## Write the layout picture doc/mixer_core_layout.png
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/mixer_core.gds doc/mixer_core_layout.png
+
 test:
 	tclsh tests/run_tests.tcl
 

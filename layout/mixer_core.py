@@ -15,37 +15,41 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build/gds/mixer_core.gds")
 BLOCKS = ["gm_stage", "cg_buffer", "quad", "if_load"]
 
-# Placement, bottom row first. Entries: NAME (whole device), ("pair", A, B) interdigitated
-# single fingers between dummies, ("centroid", A, B) as A B B A halves.
+# Placement, bottom row first. A row that starts with "mirror" is drawn upside down, with its
+# gates below. Entries: NAME (whole device), ("pair", A, B) single fingers interleaved between
+# dummies, ("centroid", A, B) halves as A B B A, ("quad", M1, M2, M3, M4) halves mirrored about
+# the centre, ("flip", NAME) a MIM with its top plate taken down or an rppd turned over.
 ROWS = [
-    ["xgm.xccp", "xgm.xcdp", "xgm.xcvcas", "xgm.xcvg", "xgm.xcdn", "xgm.xccn"],
-    ["xgm.xrfp", "xgm.xbyp", "xgm.xinvn", "xgm.xcasn", "xgm.xdiode", "xgm.xvgoff", "xgm.xbyn", "xgm.xrfn"],
-    [("pair", "xgm.xm1", "xgm.xm2")],
-    [("pair", "xgm.xm3", "xgm.xm4")],
-    ["xcg.xinvn", "xcg.xgoff", "xcg.xgref", "xcg.xrx", ("centroid", "xcg.xm1", "xcg.xm2"), "xcg.xsref", "xcg.xsoff", "xcg.xsink"],
-    [("quad", "xquad.xm1", "xquad.xm2", "xquad.xm3", "xquad.xm4")],
+    ["mirror", "xgm.xcvcas", "xgm.xbyp", "xgm.xinvn", "xgm.xcasn", "xgm.xdiode", "xgm.xvgoff", "xgm.xbyn", "xgm.xcvg"],
+    ["xgm.xrfp", ("flip", "xgm.xccp"), ("flip", "xgm.xccn"), "xgm.xrfn"],
+    ["mirror", ("pair", "xgm.xm1", "xgm.xm2")],
+    [("flip", "xgm.xcdp"), ("pair", "xgm.xm3", "xgm.xm4"), ("flip", "xgm.xcdn")],
+    ["xcg.xcsink", "xcg.xinvn", "xcg.xgoff", "xcg.xgref", "xcg.xrx", "xcg.xsref", "xcg.xsoff", "xcg.xsink", "xcg.xcgate"],
+    [("centroid", "xcg.xm1", "xcg.xm2"), ("quad", "xquad.xm1", "xquad.xm2", "xquad.xm3", "xquad.xm4")],
     ["xgm.xinvp", "xgm.xcasp", "xcg.xinvp", ("pair", "xload.xmp", "xload.xmn")],
-    ["xcg.xcsink", "xcg.xcgate", "xload.xcfp", "xload.xcfn"],
+    [("flip", "xload.xcfp"), ("flip", "xload.xcfn")],
 ]
 
 # Nets whose tracks are drawn to the same length
 PAIRS = [("rfp", "rfn"), ("dp", "dn"), ("sp", "sn"), ("ifp", "ifn"), ("lop", "lon"),
          ("xgm_gp", "xgm_gn"), ("xgm_xp", "xgm_xn"), ("qp", "qn")]
 
-# Spine order, so each LO column lies between both IF columns
-SPINE_FIRST = ["ifp", "lon", "ifn", "lop"]
+# RF nets, given wider spacing to their neighbours
+RF_NETS = {"xgm_gp", "xgm_gn", "xgm_xp", "xgm_xn", "dp", "dn", "sp", "sn", "qp", "qn"}
 SUPPLIES = ["VDD", "VSS"]
 
 DEVICE_GAP = 0.8
-TRACK_PITCH = 0.8
 SUPPLY_WIDTH = 1.0
 SIGNAL_WIDTH = 0.3
-CHANNEL_MARGIN = 0.6
-ROW_MARGIN = 1.0
+TRACK_SPACE = 0.3
+RF_SPACE = 0.9
+CHANNEL_MARGIN = 0.4
+ROW_MARGIN = 0.6
+STUB_CLEARANCE = 0.55
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Metal5": (67, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "NWell": (31, 0),
 }
 
@@ -96,6 +100,8 @@ for instance, entry in core_instances.items():
 
 
 def placed_names(entry):
+    if entry == "mirror":
+        return []
     return [entry] if isinstance(entry, str) else list(entry[1:])
 
 
@@ -157,10 +163,11 @@ def fmt(value):
 
 
 class Row:
-    def __init__(self):
-        self.cell = layout.create_cell(f"row{len(rows)}")
-        self.x = 0.0
+    def __init__(self, index):
+        self.cell = layout.create_cell(f"row{index}")
+        self.x = 1.5
         self.pins = {"top": [], "bottom": []}
+        self.obstacles = []
         self.nmos = self.pmos = False
         self.bottom = 0.0
         self.top = 0.0
@@ -218,7 +225,7 @@ def draw_mos(row, model, width, length, fingers, drain, gate, source):
         row.nmos = True
 
 
-def draw_device(row, name, fingers=None, nets=None):
+def draw_device(row, name, fingers=None, nets=None, flipped=False):
     device = devices[name]
     params = device["params"]
     model = device["model"]
@@ -229,11 +236,12 @@ def draw_device(row, name, fingers=None, nets=None):
         width = value_um(params["w"]) * count / total
         draw_mos(row, model, width, value_um(params["l"]), count, drain, gate, source)
     elif model == "cap_cmim":
-        draw_mim(row, value_um(params["w"]), value_um(params["l"]), *device["nets"])
+        draw_mim(row, value_um(params["w"]), value_um(params["l"]), *device["nets"], not flipped)
     elif model == "rppd":
         if int(params.get("b", "0")) != 0:
             fail(f"{name} is a bent rppd, which this script does not draw")
-        draw_rppd(row, value_um(params["w"]), value_um(params["l"]), *device["nets"][:2])
+        ends = device["nets"][:2]
+        draw_rppd(row, value_um(params["w"]), value_um(params["l"]), *(ends[::-1] if flipped else ends))
     else:
         fail(f"{name} is a {model}, which this script does not draw")
 
@@ -244,35 +252,36 @@ def landing(cell, x, y):
         box(cell, name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-# MIM with the top plate taken up and out, the bottom plate down
-def draw_mim(row, width, length, top_net, bottom_net):
+# MIM with one plate taken up and the other down
+def draw_mim(row, width, length, top_net, bottom_net, top_up=True):
     capacitor = pcell("cmim", w=fmt(width), l=fmt(length))
     x0 = row.x + 0.6
     place(row.cell, capacitor, x0, 0)
     centre = x0 + width / 2
-    top_y = length + 2.0
-    box(row.cell, "TopMetal1", centre - 0.82, length - 1.0, centre + 0.82, top_y + 0.82)
+    top_y, bottom_y = (length + 2.0, -1.6) if top_up else (-2.0, length + 1.6)
+    outward = 1 if top_up else -1
+    box(row.cell, "TopMetal1", centre - 0.82, top_y + 0.82 * outward, centre + 0.82, length - 1.0 if top_up else 1.0)
     via(row.cell, "Metal2", "TopMetal1", centre, top_y)
-    landing(row.cell, centre, top_y)
-    row.pin("top", top_net, centre, top_y)
-    bottom_y = -1.6
-    box(row.cell, "Metal5", centre - 0.31, bottom_y - 0.31, centre + 0.31, -0.6)
+    box(row.cell, "Metal5", centre - 0.31, bottom_y - 0.31 * outward, centre + 0.31, -0.6 if top_up else length + 0.6)
     via(row.cell, "Metal2", "Metal5", centre, bottom_y)
-    landing(row.cell, centre, bottom_y)
-    row.pin("bottom", bottom_net, centre, bottom_y)
-    row.extent(db.Box(0, um(bottom_y - 0.5), 0, um(top_y + 0.82)))
+    for y in (top_y, bottom_y):
+        landing(row.cell, centre, y)
+        row.obstacles.append((centre, y))
+    row.pin("top" if top_up else "bottom", top_net, centre, top_y)
+    row.pin("bottom" if top_up else "top", bottom_net, centre, bottom_y)
+    row.extent(db.Box(0, um(min(top_y, bottom_y) - 0.82), 0, um(max(top_y, bottom_y) + 0.82)))
     row.x = x0 + width + 0.6 + 2.0
 
 
-def draw_rppd(row, width, length, first, second):
+def draw_rppd(row, width, length, bottom_net, top_net):
     resistor = pcell("rppd", w=fmt(width), l=fmt(length), b=0)
     x0 = row.x + 0.3
     row.extent(place(row.cell, resistor, x0, 0).moved(um(x0), 0))
     centre = x0 + width / 2
     via(row.cell, "Metal1", "Metal2", centre, -0.28)
     via(row.cell, "Metal1", "Metal2", centre, length + 0.28)
-    row.pin("bottom", first, centre, -0.28)
-    row.pin("top", second, centre, length + 0.28)
+    row.pin("bottom", bottom_net, centre, -0.28)
+    row.pin("top", top_net, centre, length + 0.28)
     row.x = x0 + width + 0.3 + DEVICE_GAP
 
 
@@ -287,38 +296,67 @@ def draw_dummy(row, like):
     draw_mos(row, devices[like]["model"], finger, value_um(params["l"]), 1, rail, rail, rail)
 
 
+def halves(count):
+    return [part for part in (count // 2, count - count // 2) if part]
+
+
 def draw_entry(row, entry):
     if isinstance(entry, str):
         draw_device(row, entry)
         return
     kind, *names = entry
+    if kind == "flip":
+        draw_device(row, names[0], flipped=True)
+        return
     fingers = {name: int(devices[name]["params"].get("ng", "1")) for name in names}
     if kind == "pair":
         first, second = names
-        if fingers[first] != fingers[second]:
-            fail(f"{first} and {second} must have equal finger counts to interleave")
         draw_dummy(row, first)
-        for _ in range(fingers[first]):
-            draw_device(row, first, 1)
-            draw_device(row, second, 1)
+        for index in range(max(fingers.values())):
+            for name in (first, second):
+                if index < fingers[name]:
+                    draw_device(row, name, 1)
         draw_dummy(row, first)
     elif kind == "centroid":
         first, second = names
-        if fingers[first] % 2 or fingers[first] != fingers[second]:
-            fail(f"{first} and {second} need equal, even finger counts for A B B A")
-        half = fingers[first] // 2
-        for name in (first, second, second, first):
-            draw_device(row, name, half)
+        for name, part in ((first, 0), (second, 0), (second, 1), (first, 1)):
+            if part < len(halves(fingers[name])):
+                draw_device(row, name, halves(fingers[name])[part])
     elif kind == "quad":
         # outer switches take ifp, inner ones ifn, in halves mirrored about the centre
+        draw_dummy(row, names[0])
+        first_gate = len(row.pins["top"])
         for name in names:
-            if fingers[name] % 2:
-                fail(f"{name} needs an even finger count to be split about the quad centre")
-        order = [names[0], names[1], names[2], names[3], names[3], names[2], names[1], names[0]]
+            draw_device(row, name, halves(fingers[name])[0])
+        for name in reversed(names):
+            if len(halves(fingers[name])) > 1:
+                draw_device(row, name, halves(fingers[name])[1])
+        lo_gates = row.pins["top"][first_gate:]
+        del row.pins["top"][first_gate:]
         draw_dummy(row, names[0])
-        for name in order:
-            draw_device(row, name, fingers[name] // 2)
-        draw_dummy(row, names[0])
+        draw_lo_rails(row, lo_gates)
+
+
+# LO rails across the quad, so each LO net reaches both IF sides
+def draw_lo_rails(row, lo_gates):
+    lo_nets = sorted({net for net, _, _ in lo_gates})
+    if len(lo_nets) != 2:
+        fail("the quad gates must take exactly two LO nets")
+    base = max(y for _, _, y in lo_gates) + 0.8
+    rails = {net: base + 0.8 * index for index, net in enumerate(lo_nets)}
+    left = min(x for _, x, _ in lo_gates) - 0.3
+    right = row.x + 0.6 * len(lo_nets)
+    for net, x, y in lo_gates:
+        rail = rails[net]
+        box(row.cell, "Metal2", x - 0.1, y, x + 0.1, rail)
+        via(row.cell, "Metal2", "Metal3", x, rail)
+    for index, net in enumerate(lo_nets):
+        end = row.x + 0.6 * index
+        box(row.cell, "Metal3", left, rails[net] - 0.15, end + 0.15, rails[net] + 0.15)
+        via(row.cell, "Metal2", "Metal3", end, rails[net])
+        row.pin("top", net, end, rails[net])
+    row.x = right + DEVICE_GAP
+    row.extent(db.Box(0, 0, 0, um(max(rails.values()) + 0.3)))
 
 
 # Substrate or well tap along the bottom of a row
@@ -342,107 +380,193 @@ def draw_tap(row, left, right):
 
 # Draw each row
 rows = []
-for recipe in ROWS:
-    row = Row()
-    row.x = 1.5
-    rows.append(row)
-    for entry in recipe:
+for index, recipe in enumerate(ROWS):
+    row = Row(index)
+    row.mirrored = recipe[0] == "mirror"
+    for entry in recipe[1:] if row.mirrored else recipe:
         draw_entry(row, entry)
     if row.nmos or row.pmos:
         draw_tap(row, 0.0, row.x)
-
-# Check pin spacing on each side
-for index, row in enumerate(rows):
     for side, pins in row.pins.items():
         ordered = sorted(pins, key=lambda pin: pin[1])
         for first, second in zip(ordered, ordered[1:]):
             if second[1] - first[1] < 0.5 and first[0] != second[0]:
                 fail(f"row {index}: pins of {first[0]} and {second[0]} are {second[1] - first[1]:.2f} um apart")
+    rows.append(row)
+
+# Centre the rows and turn the mirrored ones over
+width = max(row.x for row in rows)
+for row in rows:
+    row.shift = round((width - row.x) / 2, 2)
+    sign = -1 if row.mirrored else 1
+    row.pins = {side: [(net, x + row.shift, sign * y) for net, x, y in row.pins[side]] for side in row.pins}
+    row.obstacles = [(x + row.shift, sign * y) for x, y in row.obstacles]
+    if row.mirrored:
+        row.pins = {"top": row.pins["bottom"], "bottom": row.pins["top"]}
+        row.bottom, row.top = -row.top, -row.bottom
+
+
+def track_order(up, down):
+    """Track order, lowest first, so that no stub from below crosses one from above."""
+    nets = []
+    for net, _ in sorted(up + down, key=lambda pin: pin[1]):
+        if net not in nets:
+            nets.append(net)
+    below = {net: set() for net in nets}
+    for net_up, x_up in up:
+        for net_down, x_down in down:
+            if net_up != net_down and abs(x_up - x_down) < STUB_CLEARANCE:
+                below[net_down].add(net_up)
+    up_nets, down_nets = {net for net, _ in up}, {net for net, _ in down}
+    rank = {net: (0 if net not in down_nets else 2 if net not in up_nets else 1, nets.index(net)) for net in nets}
+    order = []
+    while len(order) < len(nets):
+        ready = [net for net in nets if net not in order and below[net] <= set(order)]
+        if not ready:
+            return None
+        order.append(min(ready, key=rank.get))
+    return order
+
+
+def space(first, second):
+    return RF_SPACE if first in RF_NETS or second in RF_NETS else TRACK_SPACE
 
 
 def track_width(net):
     return SUPPLY_WIDTH if net in SUPPLIES else SIGNAL_WIDTH
 
 
-# Stack channels and rows
+# Channels between rows, shared by the row below and the row above where their stubs allow
 channels = []
+for slot in range(len(rows) + 1):
+    up = [(net, x) for net, x, _ in rows[slot - 1].pins["top"]] if slot > 0 else []
+    down = [(net, x) for net, x, _ in rows[slot].pins["bottom"]] if slot < len(rows) else []
+    below = slot - 1 if slot > 0 else None
+    above = slot if slot < len(rows) else None
+    order = track_order(up, down)
+    if order is not None:
+        groups = [(below, above, order)]
+    else:
+        groups = [(below, None, track_order(up, [])), (None, above, track_order([], down))]
+    channels.append([{"below": below, "above": above, "order": nets} for below, above, nets in groups])
+
+# Stack channels and rows
 y = 0.0
-for row in rows:
-    for side in ("bottom", "top"):
-        nets = []
-        for net, _, _ in sorted(row.pins[side], key=lambda pin: pin[1]):
-            if net not in nets:
-                nets.append(net)
-        channel = {"row": row, "side": side, "tracks": {}}
-        cursor = y + CHANNEL_MARGIN
-        for net in nets:
-            cursor += track_width(net) / 2
-            channel["tracks"][net] = cursor
-            cursor += track_width(net) / 2 + TRACK_PITCH - SIGNAL_WIDTH
-        y = cursor + CHANNEL_MARGIN
-        channels.append(channel)
-        if side == "bottom":
-            row.origin = y + ROW_MARGIN - row.bottom
-            y = row.origin + row.top + ROW_MARGIN
+for slot, group in enumerate(channels):
+    for channel in group:
+        y += CHANNEL_MARGIN
+        channel["tracks"] = {}
+        previous = None
+        for net in channel["order"]:
+            y += (space(previous, net) if previous else 0) + track_width(net) / 2
+            channel["tracks"][net] = y
+            y += track_width(net) / 2
+            previous = net
+        y += CHANNEL_MARGIN
+    if slot < len(rows):
+        rows[slot].origin = y + ROW_MARGIN - rows[slot].bottom
+        y = rows[slot].origin + rows[slot].top + ROW_MARGIN
 
-width = max(row.x for row in rows) + 1.0
 for index, row in enumerate(rows):
-    place(top, row.cell, 0, row.origin)
+    mirror = db.Trans.M0 if row.mirrored else db.Trans.R0
+    top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(mirror, um(row.shift), um(row.origin))))
     print(f"row {index}: {len(row.pins['top']) + len(row.pins['bottom'])} pins, base at y = {row.origin:.2f} um")
+channels = [channel for group in channels for channel in group]
 
-# Spine columns right of the rows
-nets_seen = {}
+
+def channel_pins(channel):
+    pins = []
+    if channel["below"] is not None:
+        row = rows[channel["below"]]
+        pins += [(net, x, row.origin + y) for net, x, y in row.pins["top"]]
+    if channel["above"] is not None:
+        row = rows[channel["above"]]
+        pins += [(net, x, row.origin + y) for net, x, y in row.pins["bottom"]]
+    return pins
+
+
+# Channels of each net
+uses = {}
 for channel in channels:
     for net in channel["tracks"]:
-        nets_seen.setdefault(net, []).append(channel)
-ports = [net for net in core_ports]
-for port in ports:
-    if port not in nets_seen:
+        uses.setdefault(net, []).append(channel)
+for port in core_ports:
+    if port not in uses:
         fail(f"the port {port} reaches no device")
-spine_nets = [net for net in SPINE_FIRST if net in nets_seen]
-spine_nets += [net for net in nets_seen if net not in spine_nets and (len(nets_seen[net]) > 1 or net in ports)]
-spine_x = {}
-cursor = width + 1.0
-for net in spine_nets:
-    cursor += track_width(net) / 2
-    spine_x[net] = cursor
-    cursor += track_width(net) / 2 + TRACK_PITCH - SIGNAL_WIDTH
 
-# Pair spans, so both nets of a pair have equal track lengths
-span_left = {}
-for channel in channels:
-    row, side = channel["row"], channel["side"]
-    for net, x, _ in row.pins[side]:
-        span_left[(id(channel), net)] = min(span_left.get((id(channel), net), x), x)
-for channel in channels:
-    for first, second in PAIRS:
-        key_a, key_b = (id(channel), first), (id(channel), second)
-        if key_a in span_left and key_b in span_left:
-            span_left[key_a] = span_left[key_b] = min(span_left[key_a], span_left[key_b])
+# Metal4 jumpers between channels: supply rails at the edges, signals near their pins
+obstacles = [(x, row.origin + y) for row in rows for x, y in row.obstacles]
+jumpers = {"VSS": -1.0, "VDD": width + 0.8}
+placed_jumpers = []
 
-# Stubs, tracks and spine
+
+def free(x, half, low, high):
+    for other_x, other_half, other_low, other_high in placed_jumpers:
+        if abs(x - other_x) < half + other_half + 0.3 and low < other_high + 0.5 and other_low < high + 0.5:
+            return False
+    return all(abs(x - pad_x) > half + 0.5 or not low - 0.5 < pad_y < high + 0.5 for pad_x, pad_y in obstacles)
+
+
+def span(net):
+    ys = [channel["tracks"][net] for channel in uses[net]]
+    return min(ys) - 0.3, max(ys) + 0.3
+
+
+for net in [net for pair in PAIRS for net in pair] + sorted(uses):
+    if net in jumpers or net not in uses or len(uses[net]) < 2:
+        continue
+    half = track_width(net) / 2
+    low, high = span(net)
+    xs = sorted(x for channel in uses[net] for pin, x, _ in channel_pins(channel) if pin == net)
+    start = xs[len(xs) // 2]
+    for step in range(4000):
+        x = round(start + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1), 2)
+        if free(x, half, low, high):
+            break
+    else:
+        fail(f"no free column for the jumper of {net}")
+    jumpers[net] = x
+    placed_jumpers.append((x, half, low, high))
+jumpers = {net: x for net, x in jumpers.items() if net in uses and (len(uses[net]) > 1 or net in SUPPLIES)}
+
+# Stubs and tracks
+extent = {}
 for channel in channels:
-    row, side = channel["row"], channel["side"]
-    for net, x, pin_y in row.pins[side]:
+    key = id(channel)
+    for net, x, pin_y in channel_pins(channel):
         track_y = channel["tracks"][net]
-        box(top, "Metal2", x - 0.1, row.origin + pin_y, x + 0.1, track_y)
+        box(top, "Metal2", x - 0.1, pin_y, x + 0.1, track_y)
         via(top, "Metal2", "Metal3", x, track_y)
+        left, right = extent.get((key, net), (x, x))
+        extent[(key, net)] = (min(left, x), max(right, x))
+    for net in channel["tracks"]:
+        if net in jumpers:
+            left, right = extent[(key, net)]
+            extent[(key, net)] = (min(left, jumpers[net]), max(right, jumpers[net]))
+    for first, second in PAIRS:
+        if (key, first) in extent and (key, second) in extent:
+            (a_left, a_right), (b_left, b_right) = extent[(key, first)], extent[(key, second)]
+            extent[(key, first)] = extent[(key, second)] = (min(a_left, b_left), max(a_right, b_right))
     for net, track_y in channel["tracks"].items():
         half = track_width(net) / 2
-        left = span_left[(id(channel), net)] - 0.3
-        right = spine_x.get(net, max(x for n, x, _ in row.pins[side] if n == net)) + 0.3
-        box(top, "Metal3", left, track_y - half, right, track_y + half)
-        if net in spine_x:
-            via(top, "Metal3", "Metal4", spine_x[net], track_y)
+        left, right = extent[(key, net)]
+        box(top, "Metal3", left - 0.3, track_y - half, right + 0.3, track_y + half)
+        if net in jumpers:
+            via(top, "Metal3", "Metal4", jumpers[net], track_y)
 
-for net, x in spine_x.items():
-    ys = [channel["tracks"][net] for channel in nets_seen[net]]
+for net, x in jumpers.items():
+    low, high = span(net)
     half = track_width(net) / 2
-    box(top, "Metal4", x - half, min(ys) - 0.3, x + half, max(ys) + 0.3)
-    if net in ports:
-        box(top, "Metal4.pin", x - half, min(ys) - 0.3, x + half, min(ys) + 0.3)
-        top.shapes(layer["Metal4.text"]).insert(db.Text(net, db.Trans(um(x), um(min(ys)))))
-        top.shapes(layer["Metal4.pin"]).insert(db.Text(net, db.Trans(um(x), um(min(ys)))))
+    box(top, "Metal4", x - half, low, x + half, high)
+
+# Label each port on its first track
+for port in core_ports:
+    channel = uses[port][0]
+    track_y = channel["tracks"][port]
+    left, _ = extent[(id(channel), port)]
+    box(top, "Metal3.pin", left - 0.3, track_y - 0.15, left + 0.3, track_y + 0.15)
+    for name in ("Metal3.pin", "Metal3.text"):
+        top.shapes(layer[name]).insert(db.Text(port, db.Trans(um(left), um(track_y))))
 
 # Write the cell
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
