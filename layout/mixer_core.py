@@ -20,8 +20,8 @@ BLOCKS = ["gm_stage", "cg_buffer", "quad", "if_load"]
 # dummies, ("centroid", A, B) halves as A B B A, ("quad", M1, M2, M3, M4) halves mirrored about
 # the centre, ("flip", NAME) a MIM with its top plate taken down or an rppd turned over.
 ROWS = [
-    ["mirror", "xgm.xcvcas", "xgm.xbyp", "xgm.xinvn", "xgm.xcasn", "xgm.xdiode", "xgm.xvgoff", "xgm.xbyn", "xgm.xcvg"],
-    ["xgm.xrfp", ("flip", "xgm.xccp"), ("flip", "xgm.xccn"), "xgm.xrfn"],
+    ["mirror", "xgm.xcvcas", "xgm.xinvn", "xgm.xcasn", "xgm.xdiode", "xgm.xvgoff", "xgm.xcvg"],
+    ["mirror", ("flip", "xgm.xrfp"), "xgm.xbyp", "xgm.xccp", "xgm.xccn", "xgm.xbyn", ("flip", "xgm.xrfn")],
     ["mirror", ("pair", "xgm.xm1", "xgm.xm2")],
     [("flip", "xgm.xcdp"), ("pair", "xgm.xm3", "xgm.xm4"), ("flip", "xgm.xcdn")],
     ["xcg.xcsink", "xcg.xinvn", "xcg.xgoff", "xcg.xgref", "xcg.xrx", "xcg.xsref", "xcg.xsoff", "xcg.xsink", "xcg.xcgate"],
@@ -30,7 +30,7 @@ ROWS = [
     [("flip", "xload.xcfp"), ("flip", "xload.xcfn")],
 ]
 
-# Nets whose tracks are drawn to the same length
+# Nets whose tracks are drawn to the same length, the shorter one grown outwards
 PAIRS = [("rfp", "rfn"), ("dp", "dn"), ("sp", "sn"), ("ifp", "ifn"), ("lop", "lon"),
          ("xgm_gp", "xgm_gn"), ("xgm_xp", "xgm_xn"), ("qp", "qn")]
 
@@ -494,15 +494,16 @@ for port in core_ports:
     if port not in uses:
         fail(f"the port {port} reaches no device")
 
-# Metal4 jumpers between channels: supply rails at the edges, signals near their pins
+# Metal4 jumpers between channels: supplies outside, other nets along the edges, RF nets near their pins
 obstacles = [(x, row.origin + y) for row in rows for x, y in row.obstacles]
 jumpers = {"VSS": -1.0, "VDD": width + 0.8}
 placed_jumpers = []
 
 
-def free(x, half, low, high):
-    for other_x, other_half, other_low, other_high in placed_jumpers:
-        if abs(x - other_x) < half + other_half + 0.3 and low < other_high + 0.5 and other_low < high + 0.5:
+def free(net, x, half, low, high):
+    for other, other_x, other_half, other_low, other_high in placed_jumpers:
+        clearance = RF_SPACE + 0.6 if net in RF_NETS or other in RF_NETS else TRACK_SPACE
+        if abs(x - other_x) < half + other_half + clearance and low < other_high + 0.5 and other_low < high + 0.5:
             return False
     return all(abs(x - pad_x) > half + 0.5 or not low - 0.5 < pad_y < high + 0.5 for pad_x, pad_y in obstacles)
 
@@ -512,6 +513,11 @@ def span(net):
     return min(ys) - 0.3, max(ys) + 0.3
 
 
+for net in SUPPLIES:
+    placed_jumpers.append((net, jumpers[net], SUPPLY_WIDTH / 2, *span(net)))
+
+# Take the pairs first, the second net of a pair mirrored about the centre
+partner = {second: first for first, second in PAIRS}
 for net in [net for pair in PAIRS for net in pair] + sorted(uses):
     if net in jumpers or net not in uses or len(uses[net]) < 2:
         continue
@@ -519,14 +525,18 @@ for net in [net for pair in PAIRS for net in pair] + sorted(uses):
     low, high = span(net)
     xs = sorted(x for channel in uses[net] for pin, x, _ in channel_pins(channel) if pin == net)
     start = xs[len(xs) // 2]
+    if net not in RF_NETS:
+        start = 0.5 if start < width / 2 else width - 0.5
+    if partner.get(net) in jumpers:
+        start = width - jumpers[partner[net]]
     for step in range(4000):
         x = round(start + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1), 2)
-        if free(x, half, low, high):
+        if free(net, x, half, low, high):
             break
     else:
         fail(f"no free column for the jumper of {net}")
     jumpers[net] = x
-    placed_jumpers.append((x, half, low, high))
+    placed_jumpers.append((net, x, half, low, high))
 jumpers = {net: x for net, x in jumpers.items() if net in uses and (len(uses[net]) > 1 or net in SUPPLIES)}
 
 # Stubs and tracks
@@ -543,10 +553,16 @@ for channel in channels:
         if net in jumpers:
             left, right = extent[(key, net)]
             extent[(key, net)] = (min(left, jumpers[net]), max(right, jumpers[net]))
-    for first, second in PAIRS:
-        if (key, first) in extent and (key, second) in extent:
-            (a_left, a_right), (b_left, b_right) = extent[(key, first)], extent[(key, second)]
-            extent[(key, first)] = extent[(key, second)] = (min(a_left, b_left), max(a_right, b_right))
+    for pair in PAIRS:
+        if all((key, net) in extent for net in pair):
+            lengths = {net: extent[(key, net)][1] - extent[(key, net)][0] for net in pair}
+            short = min(pair, key=lengths.get)
+            left, right = extent[(key, short)]
+            grow = max(lengths.values()) - lengths[short]
+            if (left + right) / 2 < width / 2:
+                extent[(key, short)] = (left - grow, right)
+            else:
+                extent[(key, short)] = (left, right + grow)
     for net, track_y in channel["tracks"].items():
         half = track_width(net) / 2
         left, right = extent[(key, net)]
