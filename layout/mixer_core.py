@@ -16,7 +16,7 @@ OUTPUT = os.path.join(ROOT, "build/gds/mixer_core.gds")
 BLOCKS = ["gm_stage", "cg_buffer", "quad", "if_load"]
 
 # Placement, bottom row first. A row that starts with "mirror" is drawn upside down, with its
-# gates below. Entries: NAME (whole device), ("pair", A, B) single fingers interleaved between
+# gates below. Entries: NAME (whole device), ("pair", A, B) finger units interleaved between
 # dummies, ("centroid", A, B) halves as A B B A, ("quad", M1, M2, M3, M4) halves mirrored about
 # the centre, ("flip", NAME) a MIM with its top plate taken down or an rppd turned over.
 ROWS = [
@@ -310,12 +310,14 @@ def draw_entry(row, entry):
         return
     fingers = {name: int(devices[name]["params"].get("ng", "1")) for name in names}
     if kind == "pair":
+        # units of two fingers share their drain, single fingers where a count is odd
         first, second = names
+        unit = 2 if all(count % 2 == 0 for count in fingers.values()) else 1
         draw_dummy(row, first)
-        for index in range(max(fingers.values())):
+        for index in range(0, max(fingers.values()), unit):
             for name in (first, second):
                 if index < fingers[name]:
-                    draw_device(row, name, 1)
+                    draw_device(row, name, unit)
         draw_dummy(row, first)
     elif kind == "centroid":
         first, second = names
