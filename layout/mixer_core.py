@@ -48,7 +48,7 @@ ROW_MARGIN = 0.6
 STUB_CLEARANCE = 0.55
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "NWell": (31, 0),
 }
@@ -68,7 +68,7 @@ def value_um(text):
 
 
 def read_subckt(path):
-    ports, devices, instances = None, {}, []
+    ports, devices = None, {}
     with open(path) as source:
         for line in source:
             line = line.split("$")[0].strip()
@@ -81,7 +81,6 @@ def read_subckt(path):
                 params = {k: v for k, v in (w.split("=") for w in words if "=" in w)}
                 plain = [w for w in words[1:] if "=" not in w]
                 devices[words[0]] = {"nets": plain[:-1], "model": plain[-1], "params": params}
-                instances.append(words[0])
     return ports, devices
 
 
@@ -113,6 +112,9 @@ if missing:
     fail("the cell files hold devices that no row places: " + ", ".join(missing))
 if extra:
     fail("the rows place devices that the cell files lack: " + ", ".join(extra))
+twice = sorted({name for name in placed if placed.count(name) > 1})
+if twice:
+    fail("the rows place these devices twice: " + ", ".join(twice))
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -122,6 +124,10 @@ layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 def um(value):
     return int(round(value * 1000))
+
+
+def snap(value, grid=0.01):
+    return round(round(value / grid) * grid, 3)
 
 
 def box(cell, name, x1, y1, x2, y2):
@@ -193,7 +199,7 @@ def draw_mos(row, model, width, length, fingers, drain, gate, source):
 
     # gate strap and contact above the fingers
     strap_bottom = finger_width + 0.18
-    gate_x = x0 + (gates[0][0] + gates[-1][2]) / 2
+    gate_x = snap(x0 + (gates[0][0] + gates[-1][2]) / 2)
     left = min(x0 + gates[0][0], gate_x - 0.15)
     right = max(x0 + gates[-1][2], gate_x + 0.15)
     box(row.cell, "GatPoly", left, strap_bottom, right, strap_bottom + 0.3)
@@ -211,7 +217,7 @@ def draw_mos(row, model, width, length, fingers, drain, gate, source):
     row.pin("bottom", source, source_x, -0.4)
 
     # drain bar across the active
-    drain_y = min(0.25, finger_width / 2)
+    drain_y = min(0.25, snap(finger_width / 2))
     for left_edge, right_edge in drains:
         via(row.cell, "Metal1", "Metal2", x0 + (left_edge + right_edge) / 2, drain_y)
     centres = [x0 + (d[0] + d[1]) / 2 for d in drains]
@@ -225,15 +231,15 @@ def draw_mos(row, model, width, length, fingers, drain, gate, source):
         row.nmos = True
 
 
-def draw_device(row, name, fingers=None, nets=None, flipped=False):
+def draw_device(row, name, fingers=None, flipped=False):
     device = devices[name]
     params = device["params"]
     model = device["model"]
     if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        drain, gate, source, _ = nets or device["nets"]
+        drain, gate, source, _ = device["nets"]
         total = int(params.get("ng", "1"))
         count = fingers or total
-        width = value_um(params["w"]) * count / total
+        width = snap(value_um(params["w"]) / total) * count
         draw_mos(row, model, width, value_um(params["l"]), count, drain, gate, source)
     elif model == "cap_cmim":
         draw_mim(row, value_um(params["w"]), value_um(params["l"]), *device["nets"], not flipped)
@@ -257,7 +263,7 @@ def draw_mim(row, width, length, top_net, bottom_net, top_up=True):
     capacitor = pcell("cmim", w=fmt(width), l=fmt(length))
     x0 = row.x + 0.6
     place(row.cell, capacitor, x0, 0)
-    centre = x0 + width / 2
+    centre = snap(x0 + width / 2)
     top_y, bottom_y = (length + 2.0, -1.6) if top_up else (-2.0, length + 1.6)
     outward = 1 if top_up else -1
     box(row.cell, "TopMetal1", centre - 0.82, top_y + 0.82 * outward, centre + 0.82, length - 1.0 if top_up else 1.0)
@@ -277,7 +283,7 @@ def draw_rppd(row, width, length, bottom_net, top_net):
     resistor = pcell("rppd", w=fmt(width), l=fmt(length), b=0)
     x0 = row.x + 0.3
     row.extent(place(row.cell, resistor, x0, 0).moved(um(x0), 0))
-    centre = x0 + width / 2
+    centre = snap(x0 + width / 2)
     via(row.cell, "Metal1", "Metal2", centre, -0.28)
     via(row.cell, "Metal1", "Metal2", centre, length + 0.28)
     row.pin("bottom", bottom_net, centre, -0.28)
@@ -292,7 +298,7 @@ def supply_of(name):
 def draw_dummy(row, like):
     params = devices[like]["params"]
     rail = supply_of(like)
-    finger = value_um(params["w"]) / int(params.get("ng", "1"))
+    finger = snap(value_um(params["w"]) / int(params.get("ng", "1")))
     draw_mos(row, devices[like]["model"], finger, value_um(params["l"]), 1, rail, rail, rail)
 
 
@@ -325,7 +331,7 @@ def draw_entry(row, entry):
             if part < len(halves(fingers[name])):
                 draw_device(row, name, halves(fingers[name])[part])
     elif kind == "quad":
-        # outer switches take ifp, inner ones ifn, in halves mirrored about the centre
+        # halves in the order M1 M2 M3 M4 M4 M3 M2 M1
         draw_dummy(row, names[0])
         first_gate = len(row.pins["top"])
         for name in names:
@@ -363,6 +369,8 @@ def draw_lo_rails(row, lo_gates):
 
 # Substrate or well tap along the bottom of a row
 def draw_tap(row, left, right):
+    if row.nmos and row.pmos:
+        fail("a row must hold NMOS or PMOS devices, not both")
     if row.nmos:
         tap = pcell("ptap1", w=fmt(right - left), l="0.78u")
         y0 = -2.2
@@ -371,8 +379,6 @@ def draw_tap(row, left, right):
         y0 = -2.3
     place(row.cell, tap, left, y0)
     centre = y0 + (0.39 if row.nmos else 0.5)
-    if row.nmos and row.pmos:
-        fail("a row must hold NMOS or PMOS devices, not both")
     via(row.cell, "Metal1", "Metal2", left + 0.5, centre)
     row.pin("bottom", "VSS" if row.nmos else "VDD", left + 0.5, centre)
     row.extent(tap.bbox().moved(um(left), um(y0)))
@@ -545,12 +551,19 @@ jumpers = {net: x for net, x in jumpers.items() if net in uses and (len(uses[net
 extent = {}
 for channel in channels:
     key = id(channel)
-    for net, x, pin_y in channel_pins(channel):
+    landed = {}
+    for net, x, pin_y in sorted(channel_pins(channel), key=lambda pin: pin[1]):
         track_y = channel["tracks"][net]
         box(top, "Metal2", x - 0.1, pin_y, x + 0.1, track_y)
-        via(top, "Metal2", "Metal3", x, track_y)
         left, right = extent.get((key, net), (x, x))
         extent[(key, net)] = (min(left, x), max(right, x))
+
+        # Join a stub that lands next to another one of its net, to avoid a Metal2 notch
+        previous, landed[net] = landed.get(net), x
+        if previous is not None and x - previous < 0.5:
+            box(top, "Metal2", previous - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+            continue
+        via(top, "Metal2", "Metal3", x, track_y)
     for net in channel["tracks"]:
         if net in jumpers:
             left, right = extent[(key, net)]
