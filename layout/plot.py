@@ -26,9 +26,9 @@ while not iterator.at_end():
         node.visible = False
     iterator.next()
 
-# Write a picture of about 700 pixels on its long side
+# Write a picture of about 1100 pixels on its long side
 cell = view.active_cellview().cell
 bbox = cell.dbbox()
-scale = 700 / max(bbox.width(), bbox.height())
+scale = 1100 / max(bbox.width(), bbox.height())
 view.save_image(target, int(bbox.width() * scale) + 20, int(bbox.height() * scale) + 20)
 print(f"layout picture: {target}, {os.path.getsize(target) // 1024} kB")
