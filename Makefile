@@ -3,14 +3,15 @@
 CONFIG := signoff/giefoldmixer.toml
 CORE_CONFIG := signoff/core.toml
 CORNER ?= tt
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/giefoldmixer.limits.toml)
 SIM = signoff sim $(CONFIG)
 BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block \
 	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup
 CROSSING_BENCHES := bias_block lo_buffer_block cmfb_step ctrl_gates opcheck conversion
 
-.PHONY: help all build test check signoff clean transformer monitor-fit monitor-samples crossings \
-	corner-check rf-common-mode $(BENCHES) powerdown
+.PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
+	crossings corner-check $(BENCHES) powerdown
 
 ## help: list the targets (the default)
 help:
@@ -21,8 +22,8 @@ help:
 ## all: build, then conversion and wakeup at CORNER [13 min]
 all: build conversion wakeup
 
-## build: test word for d_cosim and as kit cells [10 s]
-build: build/ctrl.vvp build/ctrl_gates.spice
+## build: test word for d_cosim and as kit cells, and the core layout [10 s]
+build: build/ctrl.vvp build/ctrl_gates.spice build/gds/mixer_core.gds
 
 build/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build
@@ -34,6 +35,17 @@ build/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 
 build/ctrl_gates.spice: build/ctrl_synth.v scripts/ctrl_netlist.tcl
 	tclsh scripts/ctrl_netlist.tcl build/ctrl_synth.v $@
+
+## layout: draw the mixer core into build/gds/mixer_core.gds [2 s]
+layout: build/gds/mixer_core.gds
+
+build/gds/mixer_core.gds: layout/mixer_core.py cells/mixer_core.spice cells/gm_stage.spice \
+		cells/cg_buffer.spice cells/quad.spice cells/if_load.spice
+	$(PYTHON) layout/mixer_core.py
+
+## layout-png: draw doc/mixer_core_layout.png from the layout [5 s]
+layout-png: build/gds/mixer_core.gds
+	$(PYTHON) layout/plot.py build/gds/mixer_core.gds doc/mixer_core_layout.png
 
 ## transformer: resize the transformer and rewrite cells/transformer.spice [1 s]
 transformer:
