@@ -23,7 +23,7 @@ help:
 all: build conversion wakeup
 
 ## build: test word for d_cosim and as kit cells, and the core layout [10 s]
-build: build/ctrl.vvp build/ctrl_gates.spice build/gds/mixer_core.gds
+build: build/ctrl.vvp build/ctrl_gates.spice layout
 
 build/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build
@@ -37,14 +37,11 @@ build/ctrl_gates.spice: build/ctrl_synth.v scripts/ctrl_netlist.tcl
 	tclsh scripts/ctrl_netlist.tcl build/ctrl_synth.v $@
 
 ## layout: draw the mixer core into build/gds/mixer_core.gds [2 s]
-layout: build/gds/mixer_core.gds
-
-build/gds/mixer_core.gds: layout/mixer_core.py cells/mixer_core.spice cells/gm_stage.spice \
-		cells/cg_buffer.spice cells/quad.spice cells/if_load.spice
+layout:
 	$(PYTHON) layout/mixer_core.py
 
 ## layout-png: draw doc/mixer_core_layout.png from the layout [5 s]
-layout-png: build/gds/mixer_core.gds
+layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/mixer_core.gds doc/mixer_core_layout.png
 
 ## transformer: resize the transformer and rewrite cells/transformer.spice [1 s]
