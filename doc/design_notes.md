@@ -98,3 +98,17 @@ The power-down breakdown of the always-on cells and the header at ff_hot, read d
 ## Test-word power-up
 
 **A SPICE register powers up at zero, so a plain word check cannot tell a working reset from a missing one.** An `.ic` on the storage nodes did not help, because the forced nodes of the unpowered cells fed VDDT. The trstn_powerup bench instead puts bench-only 5 fF capacitors from VDDT to the storage node of shift and word bits 0 to 3, which tilt them toward one as VDDT rises. With the delayed reset the bench gives 0 errors. A copy with the reset released together with TRSTN gave 8 (hand run at tt).
+
+## Layout
+
+**signoff extract found no subcircuits for the core's blocks.** The first extraction of a one-device layout stopped with "the schematic of mixer_core has no .subckt gm_stage", because a configuration of kind analog takes subcircuits only from its listed cells. `signoff/core.toml` therefore lists gm_stage, cg_buffer, quad and if_load, and the blocks that the conversion bench needs around the core, each as a `[[cell]]` with `layout = ""`. No flattened schematic of the core is needed.
+
+**The first DRC run failed four rules.** The ptap's pSD was 0.18 um from an rppd's pSD (pSD.b), so the tap moved 0.6 um down. The gate contact pads had 0.061 um² of Metal1 against 0.09 um² (M1.d) and are now 0.46 um wide. The via-stack pads at the MIM pins were isolated Metal3 and Metal4 squares under the minimum area (M3.d, M4.d) and are now 0.4 um squares.
+
+**The first extracted core lost 2.6 dB.** The conversion bench at tt gave 8.42 dB on the extracted core against 11.06 dB on the schematic (commit 148c560). That layout had one routing channel on each side of every row and a spine of verticals at the right edge, which put 94 to 108 fF of wiring on the gate nets and about 50 fF on each cascode source, drain and quad source. Rows now share channels, are mirrored with the MIM and rppd ends flipped so that the coupling capacitors face the gates and the drain capacitors face the cascode drains, the bias jumpers run along the edges, and the RF tracks are spaced wider and equalised in length. The gain rose to 10.33 dB (3fe7c90) and 10.49 dB (2e5d30d).
+
+**Single interleaved fingers doubled the drain junctions.** Each one-finger part of the interdigitated pair had its own drain (2.04 pm² and 12.68 um) where the schematic shares drains between fingers. Two-finger units that share a drain brought the input devices back to the schematic's 4.56 pm², and the extracted gain to 10.63 dB at tt (665fe60).
+
+**A bias jumper shorted VSS.** LVS reported "the ports VSS and sw_en are shorted", because the supply rails were not among the occupied columns when a jumper was placed. The script now reserves the rails first.
+
+**Resized copies broke the grid.** A 26 um quad with ng=7 gave 3.714 um fingers, which produced off-grid shapes and failed LVS, and two stubs of one net 0.49 um apart left a Metal2 notch and a merged Via2. Finger widths are now snapped to 10 nm and close stubs of one net are joined.
