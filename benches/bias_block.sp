@@ -13,7 +13,8 @@ xbias vdd 0 en gm sink cg vref fs bias
 
 * loads of the receiving blocks
 vgm gm gmd 0
-xdgm gmd gmd 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdgm gmd gmd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xcgm gmd 0 cap_cmim w=18u l=18u
 vsink sink sinkd 0
 xdsink sinkd sinkd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcg cg cgd 0

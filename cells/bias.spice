@@ -27,18 +27,47 @@ xm10 n1 s su VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 * constant-gm current falls to 0.6 to 0.75 at ss, -40 C. The rise of VGS at
 * cold outweighs that of the rppd, so the sink stays within 2% of typical there.
 xm11 y pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the threshold reference
-xm12 y x VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ threshold reference, l=0.5u for a VGS that rises at cold
+xm12 y x yf VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ threshold reference, l=0.5u for a VGS that rises at cold
+xm12f yf en VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ footer, a second off device under xm12 while y is parked high; under 1 mV at 10 uA
 xr3 x VSS VSS rppd w=0.5u l=44.5u $ about 23 kohm, VGS(xm12)/R gives 21 uA
 xm13 z y zf VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same current as xm15 to keep the pole at z high
-xm13f zf en VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ footer, so xm13 never stands alone across the supply in power-down
+xm13f zf en zg VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ footer pair, so the path through xm17 and xm13, which is on while y is parked high, holds two off devices in power-down
+xm13g zg en VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second device of the footer pair
 xm14 z z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ diode of the sink mirror
 xm15 x z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives xr3, 1:1 with xm14
-xc1 y VSS cap_cmim w=12u l=12u $ 0.22 pF dominant pole at y, stable at every corner
-xm16 y enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks y at VSS in power-down
+xc1 y VSS cap_cmim w=26u l=26u $ 1 pF dominant pole at y; 0.22 pF left 25 deg of margin against the poles at z and x
+xm16 y en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks y at VDD in power-down, so at enable xm12 pulls it down fast instead of xm11 charging xc1
 xm17 z en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks z at VDD in power-down
 
+* transconductor gate bias
+* The loop holds the gm of two 1:16 replicas of the input device, cascoded as in
+* gm_stage, at N/R. Their gates straddle ib_gm, the gm_stage diode node, by
+* ga - gb = I0*R, and the loop trims the current into that diode until
+* I(xra) - I(xrb) = 2*I0, so the secant gm at vg is 2/R whatever I0 is.
+xsrc ga pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I0, 8 uA down the string
+xrsa ga ib_gm VSS rppd w=1u l=7.2u $ half of R, 1.87 kohm
+xrsb ib_gm gb VSS rppd w=1u l=7.2u $ matches xrsa, so vg sits mid-way
+xsnk gb nref VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ I0 out of the string, 1:1 with xnref
+xnrefp nref z VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ I0 into the sink reference
+xnref nref nref VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink reference
+xnoff nref enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the sinks in power-down
+xtgt e nref VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2*I0, the target difference current
+
+* replicas at the string ends
+xra xa ga VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3 um finger of the input device, 1:16
+xca pa en xa VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ cascode as in gm_stage, gate at VDD while on
+xrb xb gb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xra
+xcb e en xb VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xca
+xpa pa pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=6.12p ad=5.44p ps=23.4u pd=6.08u $ takes I(xra), wide for a low VSG that leaves the cascode saturated
+xpe e pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=6.12p ad=5.44p ps=23.4u pd=6.08u $ returns I(xra) against I(xrb) + 2*I0
+xpaoff pa en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the mirror in power-down
+xce e VDD cap_cmim w=15u l=15u $ 0.34 pF, dominant pole of the loop
+
+* loop output into the gm_stage diode
+xsw sw enb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second off device in power-down, e floats there
+xout ib_gm e sw VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=3.4p ad=2.72p ps=17.36u pd=3.04u $ about 28 uA, the current density of xpa so e sits at the level of pa
+
 * outputs
-xm18 ib_gm pg VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 50 uA, 2:1 against xm3
 xm19 ib_cg z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA from the threshold reference, so the buffer gate holds its drop at cold
 xm21 ib_sink z VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ 50 uA, 2.5:1 against xm14
 

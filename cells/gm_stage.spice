@@ -8,8 +8,8 @@ xcasn vcas enb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xcasp vcas enb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode gates at VDD when on, about 3 ns into the decap
 xcvcas vcas VSS cap_cmim w=15u l=15u $ AC ground for the cascode gates, 0.34 pF
 
-* gate bias: a 1:20 diode copy of the input devices
-xdiode vg vg VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 50 uA sets 1 mA in each input device, 1:16 after the drain-voltage difference
+* gate bias, set by the replica loop in the bias block
+xdiode vg vg VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1:32, turns the bias loop's current into vg; the loop, not this ratio, sets the input current
 xvgoff vg enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the bias at VSS in power-down
 xcvg vg VSS cap_cmim w=18u l=18u $ 0.49 pF, filters the bias noise, 2 ns with the diode
 
@@ -24,10 +24,10 @@ xccp rfp gp cap_cmim w=26u l=26u $ 1 pF against about 40 fF of gate, 0.3 dB loss
 xccn rfn gn cap_cmim w=26u l=26u $ matches xccp
 
 * common-source pair with cascodes
-xm1 xp gp VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ gm/Id near 8 at 1 mA, 8 mS a side
-xm2 xn gn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ matches xm1
-xm3 dp vcas xp VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ cascode, same density as the input device
-xm4 dn vcas xn VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=26.12u pd=1.52u $ matches xm3
+xm1 xp gp VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ moderate inversion, 8.5 mS at about 0.8 mA, where gm holds best at hot; 3 um fingers match the bias replicas
+xm2 xn gn VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ matches xm1
+xm3 dp vcas xp VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ cascode, same density as the input device
+xm4 dn vcas xn VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ matches xm3
 
 * drain capacitors of the primary tank
 xcdp dp VDD cap_cmim w=15.5u l=15.5u $ 0.36 pF, with about 40 fF of device and wire near 0.4 pF

@@ -9,8 +9,8 @@ xrf feed g VSS rppd w=0.5u l=19u b=0 $ same 10 kohm feed as the transconductor
 xgoff g enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ replica off when not selected
 
 * replica at 1:4
-xm1 x g VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one input device at 1:4, 0.25 mA
-xm3 pd vcas x VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ cascode copy
+xm1 x g VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=14.12u pd=1.52u $ one input device at 1:4 in its 3 um fingers, about 0.22 mA
+xm3 pd vcas x VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=14.12u pd=1.52u $ cascode copy
 
 * mirror into the test resistor
 xpd pd pd VDD VDD sg13_lv_pmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ diode, 0.25 mA
