@@ -33,14 +33,14 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 
 | block | file | content |
 |---|---|---|
-| gm_stage | cells/gm_stage.spice | common-source pair with cascodes, 0.36 pF MIM on each drain, coupling capacitors, rppd gate feeds with fast-start bypass |
+| gm_stage | cells/gm_stage.spice | common-source pair (48 um, moderate inversion) with cascodes, 0.36 pF MIM on each drain, coupling capacitors, rppd gate feeds with fast-start bypass |
 | transformer | cells/transformer.spice | lumped 1:1 model, k = 0.7, Q = 8, written by `scripts/transformer.tcl` |
 | cg_buffer | cells/cg_buffer.spice | common-gate pair, gate replica, 1.2 mA sink at the secondary centre tap |
 | quad | cells/quad.spice | four NMOS switches |
 | if_load | cells/if_load.spice | PMOS current sources and 1 pF IF filter capacitors |
 | cmfb | cells/cmfb.spice | rppd sense pair, error pair with tails copied from the sink, load mirror diode |
 | lo_buffer | cells/lo_buffer.spice | coupling capacitor, self-biased first inverter, tapered chain, run and hold modes |
-| bias | cells/bias.spice | constant-gm core with start-up, threshold-referenced sink and buffer currents, 0.6 V reference, fast-start pulse |
+| bias | cells/bias.spice | constant-gm core with start-up, replica loop that holds the transconductor's gm, threshold-referenced sink and buffer currents, 0.6 V reference, fast-start pulse |
 | monitor | cells/monitor.spice | 1:4 replica of one transconductor half, mirrored into an rppd at MON |
 | giefoldmixer | cells/giefoldmixer.spice | top netlist: blocks, TRSTN header, always-on enable cells, test-pin pull-downs |
 | ctrl | rtl/ctrl.sv | test word (SystemVerilog), with SPICE views `rtl/ctrl_cosim.spice` (d_cosim under Icarus), `rtl/ctrl_idle.spice` and the synthesised `build/ctrl_gates.spice` |
@@ -105,6 +105,8 @@ Other benches run while designing (each with `make BENCH CORNER=...`, figures in
 | pd_blocks | the power-down current of each block alone at ff_hot |
 | opcheck | headroom of sink, buffer, input device and load while the LO runs |
 | cmfb_step | overshoot and settling of the common-mode loop after a current step |
+| gm_block | transconductance a side of gm_stage with its bias and the transformer primary, small signal at 100 MHz (project row gm_hold) |
+| bias_loop | phase margin of the gm replica loop and of the threshold-referenced sink loop, each opened at one gate (project row bias_loop_stability) |
 | trstn_powerup | the test word powered up through its header and loaded once, `powerup_errors = 0` |
 
 ## Using the project
