@@ -420,13 +420,20 @@ proc measure::monitor {vopen vload rknown} {
 }
 
 # Estimate gm from the replica current and the monitor resistor
+# The bias loop holds the transconductor's gm near 32/R of its rppd string, and
+# R_mon is the same rppd, so the default exponent of 0 drops the current. An
+# exponent of 0.5 is the plain square-law estimate of a copied current.
 proc measure::gm_estimate {current resistance exponent} {
+    if {!($exponent >= 0.0 && $exponent <= 1.0)} {
+        error "exponent $exponent lies outside 0..1"
+    }
     return [expr {$current**$exponent * $resistance**($exponent - 1.0)}]
 }
 
 # Fit the predictor to one reading at typical
-proc measure::fit {vopen vload gain {rknown 10e3} {exponent 0.5}} {
+proc measure::fit {vopen vload gain {rknown 10e3} {exponent 0.0}} {
     lassign [monitor $vopen $vload $rknown] current resistance
+    gm_estimate $current $resistance $exponent
     return [dict create gain_fit $gain current_fit $current resistance_fit $resistance \
         exponent $exponent]
 }
@@ -454,9 +461,6 @@ proc measure::read_fit {path} {
         if {[catch {$sandbox eval $text} message]} {
             error "fit file '$path' is garbled: $message"
         }
-        if {![$sandbox eval {info exists exponent}]} {
-            $sandbox eval {set exponent 0.5}
-        }
         set fit {}
         foreach name {gain_fit current_fit resistance_fit exponent} {
             if {![$sandbox eval [list info exists $name]]} {
@@ -473,6 +477,10 @@ proc measure::read_fit {path} {
     }
     if {!([dict get $fit current_fit] > 0) || !([dict get $fit resistance_fit] > 0)} {
         error "fit file '$path' holds a non-positive current or resistance"
+    }
+    set exponent [dict get $fit exponent]
+    if {!($exponent >= 0.0 && $exponent <= 1.0)} {
+        error "fit file '$path' sets exponent $exponent, outside 0..1"
     }
     return $fit
 }
@@ -585,7 +593,7 @@ proc measure::main {argv} {
             set result [fit [number -vopen [dict get $opts vopen]] \
                 [number -vload [dict get $opts vload]] [number -gain [dict get $opts gain]] \
                 [number -rknown [expr {[dict exists $opts rknown] ? [dict get $opts rknown] : 10e3}]] \
-                [number -x [expr {[dict exists $opts x] ? [dict get $opts x] : 0.5}]]]
+                [number -x [expr {[dict exists $opts x] ? [dict get $opts x] : 0.0}]]]
             set arguments {}
             dict for {name value} $opts {
                 if {$name ne "out"} {

@@ -304,7 +304,7 @@ test "predict follows a 10% change of R_mon" {
     set fit [measure::fit $vopen $vload 11.8]
     lassign [readings 100e-6 5.5e3] vopen vload
     set result [measure::predict $fit $vopen $vload 11.5]
-    set shift [expr {-10.0 * log10(1.1)}]
+    set shift [expr {-20.0 * log10(1.1)}]
     within [dict get $result gain_pred_db] [expr {11.8 + $shift}] 1e-9
     within [dict get $result error_db] [expr {abs(11.8 + $shift - 11.5)}] 1e-9
 
@@ -319,14 +319,57 @@ test "predict follows a 10% change of R_mon" {
     within [figure $output gain_pred_db] [expr {11.8 - 14.0 * log10(1.1)}] 1e-5
 }
 
-test "fit file without an exponent uses 0.5" {
+test "predict ignores a doubled replica current and follows R_mon" {
+    lassign [readings 100e-6 5e3] vopen vload
+    lassign [run_script measure.tcl fit -vopen $vopen -vload $vload -gain 11.8 -out $fit_file] \
+        code output
+    check {$code == 0} $output
+    foreach {current resistance expected} [list \
+            200e-6 5e3 11.8 \
+            50e-6 5e3 11.8 \
+            200e-6 5.5e3 [expr {11.8 - 20.0 * log10(1.1)}] \
+            50e-6 4.5e3 [expr {11.8 + 20.0 * log10(5.0 / 4.5)}]] {
+        lassign [readings $current $resistance] vopen vload
+        lassign [run_script measure.tcl predict -fit $fit_file -vopen $vopen -vload $vload \
+            -gain 11.0] code output
+        check {$code == 0} $output
+        within [figure $output gain_pred_db] $expected 0.01 "at $current A into $resistance ohm"
+        near [figure $output error_db] [expr {abs($expected - 11.0)}] 0.02 \
+            "at $current A into $resistance ohm"
+    }
+
+    # Show that the exponent carries the current: 0.5 gives 3 dB for twice the current
+    lassign [readings 100e-6 5e3] vopen vload
+    set fit [measure::fit $vopen $vload 11.8 10e3 0.5]
+    lassign [readings 200e-6 5e3] vopen vload
+    within [dict get [measure::predict $fit $vopen $vload 11.8] gain_pred_db] \
+        [expr {11.8 + 10.0 * log10(2.0)}] 0.01
+}
+
+test "garbled readings and exponents fail" {
+    lassign [readings 100e-6 5e3] vopen vload
+    lassign [run_script measure.tcl fit -vopen $vopen -vload $vload -gain 11.8 -out $fit_file] \
+        code output
+    check {$code == 0} $output
+    foreach arguments [list \
+            [list -vopen 0.5x -vload 0.3 -gain 11] \
+            [list -vopen 0.5 -vload {} -gain 11] \
+            [list -vopen 0.5 -vload 0.3 -gain nan] \
+            [list -vopen 0.5 -vload 0.3]] {
+        lassign [run_script measure.tcl predict -fit $fit_file {*}$arguments] code output
+        check {$code != 0} "accepted $arguments: $output"
+        no_figure $output
+    }
+    fails {measure::fit 0.5 0.3 11 10e3 1.5} "*outside 0..1*"
+    fails {measure::fit 0.5 0.3 11 10e3 -0.5} "*outside 0..1*"
+}
+
+test "fit file without an exponent fails" {
     set path [file join $::scratch bare_fit.tcl]
     set channel [open $path w]
     puts $channel "# fit\nset gain_fit 10\nset current_fit 1e-4\nset resistance_fit 5000"
     close $channel
-    lassign [readings 100e-6 5.5e3] vopen vload
-    set result [measure::predict [measure::read_fit $path] $vopen $vload 10]
-    within [dict get $result gain_pred_db] [expr {10.0 - 10.0 * log10(1.1)}] 1e-9
+    fails {measure::read_fit $path} "*does not set exponent*"
 }
 
 test "bad fit files and readings fail" {
@@ -335,7 +378,8 @@ test "bad fit files and readings fail" {
         "set gain_fit 10\nset current_fit 1e-4\nset resistance_fit abc" "*not a number*"
         "set gain_fit 10\nset current_fit \{1e-4" "*garbled*"
         "set gain_fit 10\nset current_fit 1e-4" "*does not set resistance_fit*"
-        "set gain_fit 10\nset current_fit -1e-4\nset resistance_fit 5000" "*non-positive*"
+        "set gain_fit 10\nset current_fit -1e-4\nset resistance_fit 5000\nset exponent 0" "*non-positive*"
+        "set gain_fit 10\nset current_fit 1e-4\nset resistance_fit 5000\nset exponent 2" "*outside 0..1*"
     } {
         set channel [open $path w]
         puts $channel $text
