@@ -40,32 +40,35 @@ xm16 y en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xm17 z en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks z at VDD in power-down
 
 * transconductor gate bias
-* The loop holds the gm of two 1:16 replicas of the input device, cascoded as in
-* gm_stage, at N/R. Their gates straddle ib_gm, the gm_stage diode node, by
-* ga - gb = I0*R, and the loop trims the current into that diode until
-* I(xra) - I(xrb) = 2*I0, so the secant gm at vg is 2/R whatever I0 is.
-xsrc ga pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ I0, 8 uA down the string
-xrsa ga ib_gm VSS rppd w=1u l=7.2u $ half of R, 1.87 kohm
+* The loop holds the secant gm of two 1:16 replicas of the input device, cascoded
+* as in gm_stage, whose gates straddle ib_gm (the gm_stage diode node) by the
+* drop of the string. It trims the current into that diode until
+* I(xra) - I(xrb) = I(xtgt), so the gm at vg is I(xtgt)/(I_string*R) whatever the
+* currents' level. I(xtgt) comes from the threshold-referenced mirror and the
+* string mostly from the constant-gm core, whose ratio rises at the slow corners
+* by about the 10% that the rppd spread takes, so gm holds within 0.7 dB of tt.
+xsrc ga pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the string from the constant-gm core
+xrsa ga ib_gm VSS rppd w=1u l=7.2u $ half of R, about 2 kohm with its ends
 xrsb ib_gm gb VSS rppd w=1u l=7.2u $ matches xrsa, so vg sits mid-way
-xsnk gb nref VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ I0 out of the string, 1:1 with xnref
-xnrefp nref z VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ I0 into the sink reference
-xnref nref nref VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink reference
+xsnk gb nref VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 6.3 uA out of the string, the threshold-referenced share; vg takes the difference
+xnrefp nref z VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 8.4 uA from the threshold-referenced mirror
+xnref nref nref VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink reference, long for ratio accuracy at the drain voltages of e and gb
 xnoff nref enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the sinks in power-down
-xtgt e nref VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2*I0, the target difference current
+xtgt e nref VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u $ target difference current, 2:1 with xnref
 
 * replicas at the string ends
 xra xa ga VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3 um finger of the input device, 1:16
 xca pa en xa VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ cascode as in gm_stage, gate at VDD while on
 xrb xb gb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xra
 xcb e en xb VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xca
-xpa pa pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=6.12p ad=5.44p ps=23.4u pd=6.08u $ takes I(xra), wide for a low VSG that leaves the cascode saturated
-xpe e pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=6.12p ad=5.44p ps=23.4u pd=6.08u $ returns I(xra) against I(xrb) + 2*I0
+xpa pa pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=19.64u pd=3.04u $ takes I(xra); wide for a VSG near 0.5 V, so the cascode keeps 0.15 to 0.2 V (8 um left it in triode)
+xpe e pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=19.64u pd=3.04u $ returns I(xra) against I(xrb) + I(xtgt)
 xpaoff pa en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the mirror in power-down
-xce e VDD cap_cmim w=15u l=15u $ 0.34 pF, dominant pole of the loop
+xce e VDD cap_cmim w=15u l=15u $ 0.34 pF, dominant pole of the loop, 81 to 90 deg of margin
 
 * loop output into the gm_stage diode
 xsw sw enb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second off device in power-down, e floats there
-xout ib_gm e sw VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=3.4p ad=2.72p ps=17.36u pd=3.04u $ about 28 uA, the current density of xpa so e sits at the level of pa
+xout ib_gm e sw VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=18.12u pd=1.52u $ 24 uA at tt, the current density of xpa so e sits near pa and xpe copies I(xra) well
 
 * outputs
 xm19 ib_cg z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA from the threshold reference, so the buffer gate holds its drop at cold

@@ -24,7 +24,7 @@ xccp rfp gp cap_cmim w=26u l=26u $ 1 pF against about 40 fF of gate, 0.3 dB loss
 xccn rfn gn cap_cmim w=26u l=26u $ matches xccp
 
 * common-source pair with cascodes
-xm1 xp gp VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ moderate inversion, 8.5 mS at about 0.8 mA, where gm holds best at hot; 3 um fingers match the bias replicas
+xm1 xp gp VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ moderate inversion, where gm holds best at hot: 9.0 mS at 0.89 mA at tt; 3 um fingers match the bias replicas
 xm2 xn gn VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ matches xm1
 xm3 dp vcas xp VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ cascode, same density as the input device
 xm4 dn vcas xn VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ matches xm3

@@ -14,7 +14,7 @@ xm1 x g VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=14.12u pd=1
 xm3 pd vcas x VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=14.12u pd=1.52u $ cascode copy
 
 * mirror into the test resistor
-xpd pd pd VDD VDD sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=8.36p ps=40.6u pd=6.08u $ diode, 0.22 mA, wide for a low VSG that leaves the cascode copy some VDS at ss_cold
+xpd pd pd VDD VDD sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=23.64u pd=3.04u $ diode, 0.22 mA, wide for a low VSG that leaves the cascode copy some VDS at ss_cold
 xpm mon pd VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ 1:5, about 44 uA into the test resistor
 xpoff pd en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror off when not selected
 xrmon mon VSS VSS rppd w=1u l=38u b=0 $ 10 kohm, about 0.5 V at MON

@@ -59,6 +59,31 @@ proc probe_copy {netlist} {
     return ".subckt bias_probe $ports\n$body\n.ends bias_probe\n"
 }
 
+# Read the DC gain, crossover and phase at crossover of one loop from a log
+proc loop_values {text loop} {
+    set values {}
+    foreach name [list gain_dc_$loop crossover_$loop phase_$loop] {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
+                || ![string is double -strict $value]} {
+            error "the log holds no value of $name"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Give the phase margin, or 0 for a loop without a crossing from positive gain
+proc loop_margin {gain crossover phase} {
+    if {!($gain > 0.0) || !($crossover > 0.0)} {
+        return 0.0
+    }
+    set margin [expr {180.0 + $phase}]
+    if {$margin < 0.0} {
+        return 0.0
+    }
+    return $margin
+}
+
 # Run one deck and stop on any ngspice error
 proc run_deck {folder name} {
     set log [file join $folder $name.log]
@@ -97,31 +122,26 @@ proc main {} {
     puts -nonewline $channel [read_text [file join $root benches bias_loop.sp]]
     close $channel
 
-    # Run and report each loop, with a failing margin where the gain never crosses
+    # Run and report each loop
     set text [run_deck $folder bias_loop]
     foreach {loop device net} $::loops {
-        set values {}
-        foreach name [list gain_dc_$loop crossover_$loop phase_$loop] {
-            if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                error "the log holds no value of $name"
-            }
-            lappend values $value
-        }
-        lassign $values gain crossover phase
+        lassign [loop_values $text $loop] gain crossover phase
         puts [format "loop_gain_dc_%s_db = %.4g" $loop $gain]
-        if {$crossover > 0 && $gain > 0} {
-            set margin [expr {180.0 + $phase}]
+        if {$crossover > 0} {
             puts [format "crossover_%s_mhz = %.4g" $loop [expr {$crossover / 1e6}]]
-        } else {
-            puts "$loop loop: the loop gain never falls through 0 dB, margin set to 0"
-            set margin 0.0
+        }
+        set margin [loop_margin $gain $crossover $phase]
+        if {$margin == 0.0} {
+            puts "$loop loop: no crossing of 0 dB from a positive gain, margin set to 0"
         }
         puts [format "phase_margin_%s_deg = %.4g" $loop $margin]
         puts [format "phase_margin_deg = %.4g" $margin]
     }
 }
 
-if {[catch main message]} {
-    puts stderr "bias_loop.tcl: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "bias_loop.tcl: $message"
+        exit 1
+    }
 }
