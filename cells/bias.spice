@@ -50,14 +50,14 @@ xm17 z en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xsrc ga pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the string from the constant-gm core
 xrsa ga ib_gm VSS rppd w=1u l=7.2u $ half of R, about 2 kohm with its ends
 xrsb ib_gm gb VSS rppd w=1u l=7.2u $ matches xrsa, so vg sits mid-way
-xsnk gb nref VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 6.3 uA out of the string, the threshold-referenced share; vg takes the difference
+xsnk gb nref VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 6.4 uA out of the string, the threshold-referenced share; vg takes the difference
 xnrefp nref z VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 8.4 uA from the threshold-referenced mirror
 xnref nref nref VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink reference, long for ratio accuracy at the drain voltages of e and gb
 xnoff nref enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the sinks in power-down
-xtgt e nref VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u $ target difference current, 2:1 with xnref
+xtgt e nref VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u $ target difference current, 2:1 with xnref, 18 uA at tt
 
 * replicas at the string ends
-xra xa ga VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3 um finger of the input device, 1:16
+xra xa ga VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3 um finger of the input device, 1:16, 66 uA at tt
 xca pa en xa VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ cascode as in gm_stage, gate at VDD while on
 xrb xb gb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xra
 xcb e en xb VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xca
