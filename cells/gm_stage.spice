@@ -30,6 +30,6 @@ xm3 dp vcas xp VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u
 xm4 dn vcas xn VSS sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=18.68u pd=6.08u $ matches xm3
 
 * drain capacitors of the primary tank
-xcdp dp VDD cap_cmim w=15.5u l=15.5u $ 0.36 pF, with about 40 fF of device and wire near 0.4 pF
-xcdn dn VDD cap_cmim w=15.5u l=15.5u $ matches xcdp
+xcdp dp VDD cap_cmim w=15.2u l=15.2u $ 0.35 pF, 20 fF less than beside the 24 um pair, so the tank stays where the transformer was sized (peak within 5 MHz at tt and ss_hot)
+xcdn dn VDD cap_cmim w=15.2u l=15.2u $ matches xcdp
 .ends gm_stage
