@@ -7,8 +7,8 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/giefoldmixer.limits.toml)
 SIM = signoff sim $(CONFIG)
 BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block \
-	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup
-CROSSING_BENCHES := bias_block lo_buffer_block cmfb_step ctrl_gates opcheck conversion
+	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup gm_block bias_loop rf_common_mode
+CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block cmfb_step ctrl_gates conversion
 
 .PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
 	crossings corner-check $(BENCHES) powerdown
