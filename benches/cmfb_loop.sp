@@ -9,6 +9,7 @@
 .subckt held_mixer VDD VSS run hold_p hold_m rfp rfn lop lon ifp ifn vga vgb
 xon on VDD VSS sg13g2_tiehi
 xbias VDD VSS on ib_gm ib_sink ib_cg vref fs bias
+xsb VDD VSS on ib_cg stack_bias
 xcore VDD VSS on on fs ib_gm vcas ib_cg ib_sink rfp rfn dp dn sp sn ct lo_p lo_m ifp ifn vgb mixer_core
 xtr dp dn VDD sp sn ct transformer
 xcmfb VDD VSS on ifp ifn vref ib_sink vga cmfb

@@ -10,8 +10,8 @@ xrsp ifp cm VSS rppd w=0.5u l=38u b=0 $ 20 kohm a side, 40 kohm across the IF
 xrsn ifn cm VSS rppd w=0.5u l=38u b=0 $ matches xrsp
 
 * split tail from the sink reference
-xtail1 s1 vsink foot VSS sg13_lv_nmos w=7.3u l=0.5u ng=2 as=2.482p ad=1.387p ps=15.96u pd=0.76u $ 50 uA, a copy of the sink reference, so balance needs no trim
-xtail2 s2 vsink foot VSS sg13_lv_nmos w=7.3u l=0.5u ng=2 as=2.482p ad=1.387p ps=15.96u pd=0.76u $ matches xtail1
+xtail1 s1 vsink foot VSS sg13_lv_nmos w=14.6u l=0.5u ng=2 as=4.964p ad=2.774p ps=30.56u pd=0.76u $ 50 uA, a copy of the sink reference, so balance needs no trim
+xtail2 s2 vsink foot VSS sg13_lv_nmos w=14.6u l=0.5u ng=2 as=4.964p ad=2.774p ps=30.56u pd=0.76u $ matches xtail1
 xfoot foot en VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ footer, a second off device under the tails in power-down, wide so its drop at 100 uA is small
 xrdeg s1 s2 VSS rppd w=0.5u l=9.5u b=0 $ 5 kohm degeneration trades loop crossover against common-mode error
 

@@ -50,6 +50,7 @@ xe11 bias_en any_n VDD VSS sg13g2_inv_1
 
 * bias
 xbias VDD VSS bias_en ib_gm ib_sink ib_cg vref fs bias
+xsb VDD VSS sw_en ib_cg stack_bias
 
 * signal path
 xcore VDD VSS gm_en sw_en fs ib_gm vcas ib_cg ib_sink RFP RFN dp dn sp sn ct lo_p lo_m IFP IFN vgl mixer_core
