@@ -13,8 +13,7 @@ xsb VDD VSS on ib_cg stack_bias
 xcore VDD VSS on on fs ib_gm vcas ib_cg ib_sink rfp rfn dp dn sp sn ct lo_p lo_m ifp ifn vgb mixer_core
 xtr dp dn VDD sp sn ct transformer
 xcmfb VDD VSS on ifp ifn vref ib_sink vga cmfb
-xlop VDD VSS lop run hold_p lo_p lo_buffer
-xlon VDD VSS lon run hold_m lo_m lo_buffer
+xlo VDD VSS lop lon run hold_p hold_m lo_p lo_m lo_buffer
 .ends held_mixer
 
 * supply and logic levels
@@ -136,26 +135,24 @@ let pm_b = ac2.pm_b
 echo "stack_ratio_a = $&ratio_a"
 echo "stack_ratio_b = $&ratio_b"
 
-* report each state, with a margin only at the running stack current
-if f_a_mhz gt 0
-  echo "crossover_a_mhz = $&f_a_mhz"
-  if stack_avg gt 0 and abs(ratio_a - 1) lt 0.1
-    echo "phase_margin_deg = $&pm_a"
+* Report each state. A state without a valid margin prints a margin of 0 after
+* its reason, so the row fails instead of being judged on the other state.
+foreach state a b
+  let f_state = f_{$state}_mhz
+  let ratio_state = ratio_{$state}
+  let pm_state = pm_{$state}
+  if f_state gt 0
+    echo "crossover_{$state}_mhz = $&f_state"
+    if stack_avg gt 0 and abs(ratio_state - 1) lt 0.1
+      echo "phase_margin_deg = $&pm_state"
+    else
+      echo "state {$state}: held stack current is $&ratio_state of the running one, no margin"
+      echo "phase_margin_deg = 0"
+    end
   else
-    echo "state A: held stack current is $&ratio_a of the running one, no margin"
+    echo "state {$state}: the loop gain never falls through 0 dB, no margin"
+    echo "phase_margin_deg = 0"
   end
-else
-  echo "state A: the loop gain never falls through 0 dB, no margin"
-end
-if f_b_mhz gt 0
-  echo "crossover_b_mhz = $&f_b_mhz"
-  if stack_avg gt 0 and abs(ratio_b - 1) lt 0.1
-    echo "phase_margin_deg = $&pm_b"
-  else
-    echo "state B: held stack current is $&ratio_b of the running one, no margin"
-  end
-else
-  echo "state B: the loop gain never falls through 0 dB, no margin"
 end
 .endc
 .end

@@ -13,8 +13,7 @@ xsb VDD VSS on ib_cg stack_bias
 xcore VDD VSS on on fs ib_gm vcas ib_cg ib_sink rfp rfn dp dn sp sn ct lo_p lo_m ifp ifn vg mixer_core
 xtr dp dn VDD sp sn ct transformer
 xcmfb VDD VSS on ifp ifn vref ib_sink vg cmfb
-xlop VDD VSS lop on off lo_p lo_buffer
-xlon VDD VSS lon on off lo_m lo_buffer
+xlo VDD VSS lop lon on off off lo_p lo_m lo_buffer
 .ends running_mixer
 
 * supply and LO

@@ -11,6 +11,7 @@
 .include ../cells/if_load.spice
 .include ../cells/cmfb.spice
 .include ../cells/lo_buffer.spice
+.include ../cells/stack_bias.spice
 .include ../cells/monitor.spice
 .include ../build/ctrl_gates.spice
 .param vdd=1.2
@@ -21,8 +22,8 @@ vgm vdd_gm 0 {vdd}
 vcg vdd_cg 0 {vdd}
 vload vdd_load 0 {vdd}
 vcmfb vdd_cmfb 0 {vdd}
-vlop vdd_lop 0 {vdd}
-vlon vdd_lon 0 {vdd}
+vlo vdd_lo 0 {vdd}
+vsb vdd_sb 0 {vdd}
 vmon vdd_mon 0 {vdd}
 vtie vdd_tie 0 {vdd}
 vctrl vdd_ctrl 0 {vdd}
@@ -38,8 +39,8 @@ xcg vdd_cg 0 off ib_cg ib_sink sp sn qp qn ct cg_buffer
 xquad 0 lo_p lo_m qp qn ifp ifn quad
 xload vdd_load 0 vgl ifp ifn if_load
 xcmfb vdd_cmfb 0 off ifp ifn vref ib_sink vgl cmfb
-xlop vdd_lop 0 lop off off lo_p lo_buffer
-xlon vdd_lon 0 lon off off lo_m lo_buffer
+xlob vdd_lo 0 lop lon off off off lo_p lo_m lo_buffer
+xsb vdd_sb 0 off ib_cg stack_bias
 xmon vdd_mon 0 off ib_gm vcas mon monitor
 
 * test word on a supply that stays on, in reset with its inputs low, to show what the header saves
@@ -55,7 +56,7 @@ cif ifp ifn 0.5p
 
 .control
 option method=gear reltol=1e-4
-save vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlop#branch vlon#branch
+save vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlo#branch vsb#branch
 + vmon#branch vtie#branch vctrl#branch
 tran 20n 10u
 echo "pd_blocks: simulated"
@@ -65,7 +66,7 @@ let worst_drift_na = 0
 
 * Average each supply over two windows, in nA
 * A failed meas keeps the value from before, so each one starts from a value no window can give.
-foreach block bias gm cg load cmfb lop lon mon tie ctrl
+foreach block bias gm cg load cmfb lo sb mon tie ctrl
   let early = 1
   let late = 1
   meas tran early avg v{$block}#branch from=4u to=5u
@@ -90,7 +91,7 @@ foreach block bias gm cg load cmfb lop lon mon tie ctrl
   echo "i_{$block}_na = $&current_na"
   let na_{$block} = current_na
 end
-let total_na = na_bias + na_gm + na_cg + na_load + na_cmfb + na_lop + na_lon + na_mon
+let total_na = na_bias + na_gm + na_cg + na_load + na_cmfb + na_lo + na_sb + na_mon
 
 * Report, and fail on any measure that found nothing or did not settle
 if missing > 0

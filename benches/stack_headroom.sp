@@ -16,8 +16,7 @@ xcg vdd 0 on ib_cg ib_sink sp sn qp qn ct cg_buffer
 xquad 0 lo_p lo_m qp qn ifp ifn quad
 xload vdd 0 vgl ifp ifn if_load
 xcmfb vdd 0 on ifp ifn vref ib_sink vgl cmfb
-xlop vdd 0 lop on off lo_p lo_buffer
-xlon vdd 0 lon on off lo_m lo_buffer
+xlo vdd 0 lop lon on off off lo_p lo_m lo_buffer
 
 * wire loads of the top netlist
 xwlop lop 0 cparasitic c=30f

@@ -58,8 +58,7 @@ xtr dp dn VDD sp sn ct transformer
 xcmfb VDD VSS sw_en IFP IFN vref ib_sink vgl cmfb
 
 * LO buffers
-xlop VDD VSS LOP lo_run hold_p lo_p lo_buffer
-xlon VDD VSS LON lo_run hold_m lo_m lo_buffer
+xlo VDD VSS LOP LON lo_run hold_p hold_m lo_p lo_m lo_buffer
 
 * monitor
 xmon VDD VSS g_mon_en ib_gm vcas MON monitor

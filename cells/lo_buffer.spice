@@ -1,39 +1,95 @@
-* LO buffer, one phase
-.subckt lo_buffer VDD VSS lo run hold out
+* LO buffer, both phases
+.subckt lo_buffer VDD VSS lop lon run hold_p hold_m outp outm
 
 * run complement
 xmrun_n runb run VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic inverter
 xmrun_p runb run VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS width
 
-* coupling and switched feedback
-* The feedback is taken from d, three inversions on, instead of from b. The
-* resistor then holds the mean of d at the bias of a, which centres the duty of
-* out within 2.5% of 50% at every corner, where feedback from b let the slow
-* corners drift to 68%.
-xcc lo a cap_cmim w=10u l=10u $ 150 fF, large against the input of xm1p/xm1n
-xrf d f VSS rppd w=0.5u l=77u $ about 40 kohm, input time constant well under 6 ns
-xmtg_n a run f VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ passes a mid-rail level, no current
-xmtg_p a runb f VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ passes a mid-rail level, no current
-xmpark a runb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks a at VSS while run is low
+* first-stage NMOS bias
+xhref vr runb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ header, off while run is low
+xrref vr nb VSS rppd w=0.5u l=50u b=0 $ 26 kohm, about 18 uA at ss_cold and 30 uA at tt
+xrep nb nb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1:6 with xm1np and xm1nm
 
-* self-biased first inverter, gated by run
-xm1p b a ps VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gain at ss, -40 C with 0.25 V of input swing
-xm1n b a ns VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the PMOS width for a mid-rail trip
-xm1sp ps runb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ twice xm1p so the switch costs little drive
-xm1sn ns run VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ twice xm1n so the switch costs little drive
+* phase p: split-gate first stage
+* The NMOS and PMOS gates are coupled and biased apart. A self-biased inverter
+* at 1.08 V and -40 C sits with both devices near threshold and has almost no
+* gain at 2.44 GHz, while here the NMOS takes a mirrored current and the PMOS
+* self-biases through xrpp, so both run with real overdrive.
+xcnp lop anp cap_cmim w=10u l=10u $ 150 fF, large against the gate
+xcpp lop app cap_cmim w=10u l=10u $ as xcnp
+xrnp nb anp VSS rppd w=0.5u l=77u b=0 $ about 40 kohm, 6 ns with xcnp
+xrpp bp app VSS rppd w=0.5u l=77u b=0 $ as xrnp, one inversion around the loop
+xm1pp bp app s1pp VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=0.76u $ twice xm1np
+xm1np bp anp s1np VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u $ 6:1 against xrep, toggles the chain from 0.15 V peak at ss_cold
+xm1spp s1pp runb VDD VDD sg13_lv_pmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=0.76u $ twice xm1pp so the switch costs little drive
+xm1snp s1np run VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=0.76u $ twice xm1np
 
-* hold level
-* out is the complement of b, so b is pulled to the complement of hold.
-xmhp1 hu run VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, only holds b static
-xmhp2 b hold hu VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, only holds b static
-xmhn1 b runb hd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, only holds b static
-xmhn2 hd hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, only holds b static
+* phase p: self-biased second stage, gated by run
+* The feedback comes from the stage's own output, so no odd ring of inverters
+* closes through a bias resistor.
+xccp bp ap cap_cmim w=10u l=10u $ 150 fF, recentres the duty after the first stage
+xrfp cp ap VSS rppd w=0.5u l=77u b=0 $ about 40 kohm
+xm2pp cp ap s2pp VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice xm2np for a mid-rail trip
+xm2np cp ap s2np VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half of xm2pp
+xm2spp s2pp runb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=0.76u $ twice xm2pp
+xm2snp s2np run VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ twice xm2np
 
-* tapered chain
-xm2p c b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fanout of about 2 from the first inverter
-xm2n c b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the PMOS width
-xm3p d c VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ fanout of 2
-xm3n d c VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the PMOS width
-xm4p out d VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ under 40 ps into two 8 um gates and 20 fF at tt
-xm4n out d VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ half the PMOS width
+* phase p: hold level at c, out follows hold
+xmhp1p hup run VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, only holds c static
+xmhp2p cp hbp hup VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhn1p cp runb hdp VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhn2p hdp hbp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhi_np hbp hold_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold complement
+xmhi_pp hbp hold_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS width
+
+* phase p: output chain
+xm3pp dp cp VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=0.76u $ fanout of about 1.5
+xm3np dp cp VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half the PMOS width
+xm4pp outp dp VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u $ drives two 48 um quad gates; 32 um saved only 0.23 mA at tt
+xm4np outp dp VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=0.76u $ half the PMOS width
+
+* phase m: split-gate first stage
+xcnm lon anm cap_cmim w=10u l=10u
+xcpm lon apm cap_cmim w=10u l=10u
+xrnm nb anm VSS rppd w=0.5u l=77u b=0
+xrpm bm apm VSS rppd w=0.5u l=77u b=0
+xm1pm bm apm s1pm VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=0.76u
+xm1nm bm anm s1nm VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=0.76u
+xm1spm s1pm runb VDD VDD sg13_lv_pmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=0.76u
+xm1snm s1nm run VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=0.76u
+
+* phase m: self-biased second stage, gated by run
+xccm bm am cap_cmim w=10u l=10u
+xrfm cm am VSS rppd w=0.5u l=77u b=0
+xm2pm cm am s2pm VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2nm cm am s2nm VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2spm s2pm runb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=0.76u
+xm2snm s2nm run VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u
+
+* phase m: hold level at c, out follows hold
+xmhp1m hum run VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ phase m matches phase p
+xmhp2m cm hbm hum VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhn1m cm runb hdm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhn2m hdm hbm VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhi_nm hbm hold_m VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhi_pm hbm hold_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* phase m: output chain
+xm3pm dm cm VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=0.76u
+xm3nm dm cm VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm4pm outm dm VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u
+xm4nm outm dm VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=0.76u
+
+* cross-coupled pair between the phases, off unless run is high
+* It keeps dp and dm apart, so the quad settles in one state when the LO is
+* absent. Two headers and two footers keep two off devices on every path in
+* power-down, where both d nodes sit at VDD.
+xxh1 xh1 runb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ four times the pair PMOS
+xxh2 xh runb xh1 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ matches xxh1
+xxf1 xf1 run VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ four times the pair NMOS
+xxf2 xf run xf1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ matches xxf1
+xxpp dm dp xh VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a sixth of xm3pp, so the LO overrides it
+xxnp dm dp xf VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width
+xxpm dp dm xh VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xxpp
+xxnm dp dm xf VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xxnp
 .ends lo_buffer
