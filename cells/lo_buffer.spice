@@ -84,12 +84,12 @@ xm4nm outm dm VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u 
 * It keeps dp and dm apart, so the quad settles in one state when the LO is
 * absent. Two headers and two footers keep two off devices on every path in
 * power-down, where both d nodes sit at VDD.
-xxh1 xh1 runb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ four times the pair PMOS
-xxh2 xh runb xh1 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ matches xxh1
-xxf1 xf1 run VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ four times the pair NMOS
-xxf2 xf run xf1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ matches xxf1
-xxpp dm dp xh VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a sixth of xm3pp, so the LO overrides it
-xxnp dm dp xf VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width
-xxpm dp dm xh VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xxpp
-xxnm dp dm xf VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xxnp
+xxh1 xh1 runb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=0.76u $ four times the pair PMOS
+xxh2 xh runb xh1 VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=0.76u $ matches xxh1
+xxf1 xf1 run VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ four times the pair NMOS
+xxf2 xf run xf1 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ matches xxf1
+xxpp dm dp xh VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a third of xm3pp, so the LO overrides it; 2 um left the rest state undecided for 50 ns at ss_hot
+xxnp dm dp xf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the PMOS width
+xxpm dp dm xh VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xxpp
+xxnm dp dm xf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xxnp
 .ends lo_buffer
