@@ -3,7 +3,7 @@
 CONFIG := signoff/giefoldmixer.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG)
-BENCHES_TT := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup
+BENCHES_TT := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block lo_loop stack_headroom ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup
 
 .PHONY: all build test check signoff clean transformer monitor-fit $(BENCHES_TT) powerdown
 

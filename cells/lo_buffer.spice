@@ -7,7 +7,7 @@ xmrun_p runb run VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps
 
 * first-stage NMOS bias
 xhref vr runb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ header, off while run is low
-xrref vr nb VSS rppd w=0.5u l=50u b=0 $ 26 kohm, about 18 uA at ss_cold and 30 uA at tt
+xrref vr nb VSS rppd w=0.5u l=50u b=0 $ 26 kohm, the supply less one VGS sets the reference
 xrep nb nb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1:6 with xm1np and xm1nm
 
 * phase p: split-gate first stage
