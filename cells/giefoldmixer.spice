@@ -50,6 +50,7 @@ xe11 bias_en any_n VDD VSS sg13g2_inv_1
 
 * bias
 xbias VDD VSS bias_en ib_gm ib_sink ib_cg vref fs bias
+xsb VDD VSS sw_en ib_cg stack_bias
 
 * signal path
 xcore VDD VSS gm_en sw_en fs ib_gm vcas ib_cg ib_sink RFP RFN dp dn sp sn ct lo_p lo_m IFP IFN vgl mixer_core
@@ -57,8 +58,7 @@ xtr dp dn VDD sp sn ct transformer
 xcmfb VDD VSS sw_en IFP IFN vref ib_sink vgl cmfb
 
 * LO buffers
-xlop VDD VSS LOP lo_run hold_p lo_p lo_buffer
-xlon VDD VSS LON lo_run hold_m lo_m lo_buffer
+xlo VDD VSS LOP LON lo_run hold_p hold_m lo_p lo_m lo_buffer
 
 * monitor
 xmon VDD VSS g_mon_en ib_gm vcas MON monitor
