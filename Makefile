@@ -47,7 +47,7 @@ layout-png: layout
 
 ## transformer: resize the transformer and rewrite cells/transformer.spice [1 s]
 transformer:
-	tclsh scripts/transformer.tcl -c 0.41e-12 -rin 170 -write cells/transformer.spice
+	tclsh scripts/transformer.tcl -c 0.41e-12 -rin 245 -write cells/transformer.spice
 
 # Refuse an unknown corner before signoff empties the earlier results of a bench
 corner-check:
