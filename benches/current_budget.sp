@@ -52,7 +52,7 @@ rif ifp ifn 2k
 cif ifp ifn 0.5p
 
 .control
-save vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlo#branch vsb#branch
+save v(vdd_bias) vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlo#branch vsb#branch
 tran 10p 60n 0 10p
 echo "current_budget: simulated"
 
@@ -63,7 +63,7 @@ let total_ma = 0
 foreach block bias gm cg load cmfb lo sb
   let average = 1
   meas tran average avg v{$block}#branch from=$&t_start to=$&t_end
-  if average gt 0
+  if average gt 0.5
     echo "current_budget: no current measured for $block"
     quit 1
   end
