@@ -112,3 +112,37 @@ The power-down breakdown of the always-on cells and the header at ff_hot, read d
 **A bias jumper shorted VSS.** LVS reported "the ports VSS and sw_en are shorted", because the supply rails were not among the occupied columns when a jumper was placed. The script now reserves the rails first.
 
 **Resized copies broke the grid.** A 26 um quad with ng=7 gave 3.714 um fingers, which produced off-grid shapes and failed LVS, and two stubs of one net 0.49 um apart left a Metal2 notch and a merged Via2. Finger widths are now snapped to 10 nm and close stubs of one net are joined.
+
+## Corner work
+
+These entries come from the runs made while the slow corners were closed. Each names the bench and corner that showed it.
+
+**The first replica loop held gm only to 1.8 dB (gm_block, every corner).** It gave 8.99, 7.32, 7.36 and 10.79 mS at tt, ss_cold, ss_hot and ff_hot. The PMOS diode loads of 8 um by 0.5 um needed 0.67 V of VSG, which left the replica cascodes 57 to 70 mV of VDS, in triode. At 32 um by 0.3 um the cascodes keep 0.15 to 0.2 V.
+
+**The rppd spread alone took 0.8 dB at the slow corners (gm_block).** A gm of N/R follows the resistor corner. The target current now comes from the threshold-referenced mirror and 60% of the string current from the constant-gm core, whose ratio rises at the slow corners, so gm lies +0.65, -0.55 and -0.32 dB from tt at ss_cold, ss_hot and ff_hot.
+
+**A higher-gain mirror in the gm loop did not help (bias_loop, gm_block, tt).** Mirror devices of 48 um by 0.6 um raised the loop's DC gain from 12.5 to 15.5 dB but cut its margin from 81 to 59 deg, and the corner spread stayed the same. The change was reverted.
+
+**The sink loop of the bias had 25 deg of margin (bias_loop, tt).** With 0.22 pF at node y it crossed at 228 MHz, near the poles at z and x. With 1 pF the margin is 66 to 74 deg at every corner.
+
+**The larger capacitor slowed the bias wake-up (bias_block, tt and ss_cold).** The 10 uA of xm11 slewed y up from VSS, so the sink woke in 42 ns at tt and 80 ns at ss_cold, and the fast-start pulse ended before the currents were valid. y is now parked at VDD in power-down, so xm12 pulls it down at enable in 13 ns. xm13 is then on in power-down, so it and xm12 got footers that keep two off devices in every path.
+
+**The monitor read 0.228 V instead of 0.46 V (monitor, ss_cold).** The gate bias is now 0.68 V there, which the NMOS pass device barely passes. A PMOS pass device makes it a transmission gate, and the mirror was widened.
+
+**The square-root predictor missed by 1.64 dB (monitor readings, ss_hot, computed).** Under the replica loop I_rep hardly moves (51.1 and 49.1 uA at tt and ss_hot) while gm follows 1/R, so the predictor now uses 1/R_mon alone. What remains is the stack's current gain, which the monitor cannot see, and which grew with the wider quad (listed).
+
+**The wider cascode detuned the tank by 50 to 60 MHz (AC run of a scratch copy, tt and ss_hot).** The drain capacitors were trimmed from 15.5 to 15.2 um.
+
+**The first headroom figure read -40 mV at ss_cold (stack_headroom).** It took the minimum over every instant with one quad gate near the rail, which caught the quad source still recovering from the commutation dip. The bench now samples a quarter LO period after each crossing of the quad gates, which is the LO peak.
+
+**The sink left saturation at ss_hot while ff_hot had 109 mV to spare (stack_headroom, scratch copies with a 32 um quad and a 240 um sink).** The buffer source followed the replica too steeply, and the sink's saturation voltage rises at hot. A 48 um quad, a 320 um sink, 16 kohm for xrv and 5 kohm for xrx give 32 to 100 mV at every corner.
+
+**The LO buffer never toggled at ss_cold with 0.15 V peak (lo_buffer_block).** At 1.08 V and -40 C a self-biased inverter sits with both devices near threshold and gains about 1.2 at 2.44 GHz, the 0.3 um transmission gates in its bias path were below threshold at mid-rail, and a resistor-loaded differential preamplifier gave only 1.5 to 2.2 a stage. The first stage now has split, separately biased NMOS and PMOS gates, and the gates in the bias path are gone.
+
+**The rest state with run high and no LO stayed undecided for about 50 ns at ss_hot (lo_buffer_block, lo_rest = 1).** The 2 um cross-coupled pair between the phases resolved too slowly and is now 4 um.
+
+**The first LO loop probe read -6.5 dB of DC loop gain (lo_loop, ss_cold).** The injection was oriented against the convention of cmfb_loop and was turned round.
+
+**The common-mode loop had only 14 to 19 dB of gain (cmfb_loop, scratch copies).** Halving the degeneration gave 3.4 dB more at 56 deg, longer loads 3.1 dB at 59 deg, and both together 25 dB at about 47 deg. Doubling the tails and the diode gave 59 deg but a -57 mV offset at tt. Both changes were kept, with a 4.2 um diode, so the margin is thin (46 to 49 deg).
+
+**The gain at tt fell by about 1 dB with the wide quad (conversion, tt).** The stack work alone took tt from 11.06 to 10.00 dB on the schematic. Together with the transconductor work the extracted whole circuit gives 9.68 dB at tt and 8.47 dB at ff_hot against 12.77 dB at ss_cold. The cause is not isolated; the capacitance of the 48 um switches on the quad source and the transformer, then still sized for 170 ohm against the 245 ohm that the buffer presents, are the likely parts. Resizing for 245 ohm moved the gain by less than 0.1 dB (conversion at every corner, both transformers).
