@@ -122,3 +122,108 @@ that will bring it, and the item stands in ``signoff/pending``.
        from VDDT itself, so it stays low until VDDT is up.
      - ``trstn_powerup`` on the synthesised netlist with the header, judged by
        the project row ``powerup_word`` at tt and ff_hot.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and
+measurement code and by short runs of copies with probes added. The findings
+D1 to D9 and their fixes follow. The figures are from the extracted core within
+the whole circuit unless the row says otherwise; the runs that made them are
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The quad's common source follows the LO high level less the switch's
+       VGS, so with 8 um switches the buffer had under 0.1 V of VDS at ss_cold
+       and its input resistance rose.
+     - serious
+     - A 48 um quad, a 40 um buffer pair and a 320 um sink, with the buffer
+       gate biased from a replica of the quad source (``cells/stack_bias.spice``)
+       beside the threshold-referenced part.
+     - Project row ``stack_headroom``: VDS less vdss of the sink and each buffer
+       device at the LO peak, at every corner (32 to 100 mV on the schematic).
+   * - D2
+     - The constant-gm core did not hold the input pair's gm, which fell 2.3 and
+       2.7 dB at ss_cold and ss_hot.
+     - serious
+     - A replica loop in the bias holds the gm of two 1:16 copies of the input
+       device with its cascode at a target set by rppd and the
+       threshold-referenced current. Input devices are 48 um in moderate
+       inversion.
+     - Project rows ``gm_hold`` (``gm_block``, at least the tt figure less 1 dB,
+       every corner) and ``bias_loop_stability`` (``bias_loop``, both bias
+       loops).
+   * - D3
+     - The LO buffer's three-inversion bias loop rang at 195 MHz without LO and
+       divided the LO at 0.2 V peak at ss_cold.
+     - serious
+     - One two-phase LO buffer with a split-gate first stage whose NMOS and PMOS
+       gates are biased apart, an AC-coupled second stage biased from its own
+       output, and a weak cross-coupled pair that holds the phases in antiphase.
+     - Project rows ``lo_divide``, ``lo_antiphase`` and ``lo_rest``
+       (``lo_buffer_block`` with 0.15 V peak LO) and ``lo_loop_stability``
+       (``lo_loop``), every corner. The whole-circuit gain with 0.15 V peak LO
+       at ss_cold was run once on the schematic (9.89 dB).
+   * - D4
+     - The monitor follows the square root of the replica current over R_mon,
+       so it missed the gain at ss_hot.
+     - moderate
+     - The predictor now uses 1/R_mon, which the replica loop makes track the
+       transconductor's gm. The stack's current gain, which the monitor cannot
+       see, now spreads the gain from 8.5 to 12.7 dB, so the monitor row is
+       missed at three corners and listed.
+     - ``monitor`` at every corner, ``monitor_mismatch`` with 10 samples;
+       ``tests/test_measure.tcl`` with a changing replica current. The
+       30-sample run (``make monitor-samples``) is not yet made (listed).
+   * - D5
+     - The running IF common mode sat up to 74 mV below vref, because the loop
+       gain was 14 to 19 dB.
+     - moderate
+     - Half the degeneration in the error pair and longer PMOS loads give 23 to
+       25 dB of loop gain at 46 to 49 deg.
+     - Project row ``if_cm`` (conversion, running IF common mode within 30 mV
+       of 0.6 V, every corner); ``cmfb_stability`` in both held states.
+   * - D6
+     - ``cmfb_loop`` printed only a message for a held state without a margin,
+       so the row was judged on the other state.
+     - moderate
+     - Such a state prints its reason and then a margin of 0.
+     - ``tests/test_cmfb_loop.tcl`` runs the deck's own reporting section on a
+       state with no crossing and on one away from the running stack current.
+   * - D7
+     - The transformer was sized for 170 ohm while the buffer presents more, and
+       its halves were not coupled, so the common mode met the differential
+       tank.
+     - moderate
+     - Sized for the 245 ohm that the wider buffer presents, with every half
+       winding coupled to the other three (halves at kh = 0.5, assumed). The
+       tank is sized at the typical total drain capacitance, midway between the
+       MIM corners.
+     - ``tests/test_transformer.tcl``; ``rf_common_mode`` at tt (drain common
+       mode 4.7 mV against 33.9 mV with the old model).
+   * - D8
+     - Measurement code took swapped columns, a cut last line, a 25 ns reference
+       run and a capacitance typed in picofarads, and ``make BENCH
+       CORNER=nokit`` emptied earlier results.
+     - moderate
+     - Columns by name, files that end with a full line, a reference of at
+       least 120 ns, ranges on every sizing input, and a corner check in the
+       Makefile before signoff runs.
+     - ``tests/test_bench_post.tcl``, ``tests/test_measure.tcl``,
+       ``tests/test_transformer.tcl``, ``tests/test_make.tcl``.
+   * - D9
+     - The README claimed ``ctrl_errors = 0`` at every corner while only tt had
+       been run, and lacked a getting-started block.
+     - moderate
+     - ``ctrl_cosim`` and ``ctrl_gates`` were run at all four corners (0 errors
+       in each), and the README gained the missing parts.
+     - The README, read once more from the top as a new user would.
