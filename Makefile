@@ -79,10 +79,10 @@ test:
 
 ## signoff: signoff run on every configuration in signoff/ [20 min on 8 cores]
 signoff: build
-	@set -e; for config in signoff/*.toml; do \
+	@failed=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config; \
-	done
+	  echo "signoff run $$config"; signoff run $$config || failed=1; \
+	done; exit $$failed
 
 ## check: build, test, then sign off (the project's test command)
 check: build test signoff
