@@ -227,3 +227,59 @@ named in the README.
      - ``ctrl_cosim`` and ``ctrl_gates`` were run at all four corners (0 errors
        in each), and the README gained the missing parts.
      - The README, read once more from the top as a new user would.
+
+Review of the architecture changes
+----------------------------------
+
+The new gm replica loop of the bias, the two-phase LO buffer and the stack
+bias were reviewed by a reviewer who saw only the specification, the plan and
+those three cells, by reading and hand calculation, with no simulation. The
+findings below are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The replica pair's threshold mismatch (about 8.8 mV of sigma for two
+       3 um by 0.13 um devices) is 27% of the 32.8 mV across the string, so gm
+       moves by about -2.1 and +2.7 dB at one sigma, computed.
+     - serious
+     - Not made yet: about 100 mV across the string and replicas of about four
+       times the area, interdigitated.
+     - ``monitor_mismatch`` (10 samples at tt) shows the gain spread; a
+       Monte Carlo run of the bias alone is not built.
+   * - A2
+     - The string current comes from the constant-gm core and the target from
+       the threshold reference, so the gm target drifts with temperature by
+       about +2.3 and -2.0 dB at -40 and 85 C at tt, computed.
+     - moderate
+     - Not made yet: both string ends and the target from one reference.
+     - ``gm_hold`` at every corner (within 0.65 dB of tt on the schematic,
+       which covers the corners but not tt at -40 and 85 C).
+   * - A3
+     - The quad-source replica's drain follows VDD while the real switch's
+       drain sits at 0.6 V, so above about 1.15 V the buffer gate rises more
+       than the stack has room for, computed.
+     - moderate
+     - Not made yet: hold the replica drain at vref.
+     - ``stack_headroom`` at every corner (at least 39 mV at ff_hot on the
+       schematic).
+   * - A4
+     - In power-down several LO-buffer paths hold one off PMOS alone across
+       1.32 V (about 115 um of minimum-length devices), computed.
+     - moderate
+     - Not made yet: gated headers and footers or other parked levels.
+     - ``powerdown`` at ff_hot (0.73 uA on the schematic against 2 uA);
+       ``pd_blocks`` for each block.
+   * - A5
+     - Long-channel PMOS devices in the bias stand alone across the supply in
+       power-down.
+     - minor
+     - Not made yet: series gated devices or far nodes parked at VDD.
+     - ``powerdown`` and ``pd_blocks`` at ff_hot.

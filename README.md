@@ -33,13 +33,15 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 
 | block | file | content |
 |---|---|---|
-| gm_stage | cells/gm_stage.spice | common-source pair (48 um, moderate inversion) with cascodes, 0.36 pF MIM on each drain, coupling capacitors, rppd gate feeds with fast-start bypass |
-| transformer | cells/transformer.spice | lumped 1:1 model, k = 0.7, Q = 8, written by `scripts/transformer.tcl` |
-| cg_buffer | cells/cg_buffer.spice | common-gate pair, gate replica, 1.2 mA sink at the secondary centre tap |
-| quad | cells/quad.spice | four NMOS switches |
+| mixer_core | cells/mixer_core.spice | the drawn core: gm_stage, cg_buffer, quad and if_load, drawn by `layout/mixer_core.py` |
+| gm_stage | cells/gm_stage.spice | common-source pair (48 um, moderate inversion) with cascodes, 0.35 pF MIM on each drain, coupling capacitors, rppd gate feeds with fast-start bypass |
+| transformer | cells/transformer.spice | lumped 1:1 model, k = 0.7, Q = 8, every half winding coupled to the other three, written by `scripts/transformer.tcl` for 0.41 pF a drain into 245 ohm |
+| cg_buffer | cells/cg_buffer.spice | common-gate pair (40 um), gate replica, 1.2 mA sink (320 um) at the secondary centre tap |
+| stack_bias | cells/stack_bias.spice | replica of the quad source, whose current sets the buffer gate so that buffer and sink stay saturated at the LO peak |
+| quad | cells/quad.spice | four 48 um NMOS switches, drawn symmetric with crossed LO routing |
 | if_load | cells/if_load.spice | PMOS current sources and 1 pF IF filter capacitors |
 | cmfb | cells/cmfb.spice | rppd sense pair, error pair with tails copied from the sink, load mirror diode |
-| lo_buffer | cells/lo_buffer.spice | coupling capacitor, self-biased first inverter, tapered chain, run and hold modes |
+| lo_buffer | cells/lo_buffer.spice | both LO phases: split-gate first stage, AC-coupled second stage, cross-coupled pair that holds the phases in antiphase, tapered chain, run and hold modes |
 | bias | cells/bias.spice | constant-gm core with start-up, replica loop that holds the transconductor's gm, threshold-referenced sink and buffer currents, 0.6 V reference, fast-start pulse |
 | monitor | cells/monitor.spice | 1:4 replica of one transconductor half, mirrored into an rppd at MON |
 | giefoldmixer | cells/giefoldmixer.spice | top netlist: blocks, TRSTN header, always-on enable cells, test-pin pull-downs |
@@ -62,65 +64,37 @@ TDI shifts into an 8-bit register on each rising TCK, entering at bit 7, so the 
 
 ## Results
 
-The figures below come from one `signoff run signoff/giefoldmixer.toml` of commit 1f1da76 on 2026-12-23, read from its `spec/values.csv`. Every figure is from the transistor schematic of the whole circuit, because the core is not drawn yet. The wake-up time counts from the EN edge to the interpolated entry into the 1 dB band around the amplitude of a run that starts from its operating point.
+RESULTS_PLACEHOLDER
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | met |
-|---|---|---|---|---|---|---|
-| function_tt, gain after wake-up | at least 8 dB | 10.40 | | | | yes |
-| function, gain after wake-up | at least 8 dB | 10.40 | 7.38 | 6.42 | 12.16 | no, slow corners |
-| gain, conversion gain at 25 MHz IF | at least 8 dB | 10.40 | 7.39 | 6.42 | 12.16 | no, slow corners |
-| gain_stretch (stretch) | at least 10 dB | 10.40 | | | | yes |
-| wakeup | at most 150 ns | 53.3 | 101.5 | 83.6 | 38.3 | yes |
-| power | at most 12.5 mW | 5.54 | | | | yes |
-| powerdown | at most 2 uA | | | | 0.437 | yes |
-| monitor, predicted less transistor gain | at most 1.5 dB | 0.00 | 0.66 | 2.10 | 0.44 | no, ss_hot |
-| monitor_mismatch, 10 samples at tt | at most 1.5 dB | 0.52 (worst) | | | | yes |
-| cmfb_stability, phase margin | at least 45 deg | 68.0 | 75.6 | 73.5 | 64.5 | yes |
-| bias_startup, slowest case | at most 150 ns | 9.2 | 11.3 | 9.8 | 8.9 | yes |
-| powerup_word (project row, from the clean-clone run) | 0 errors | 0 | | | 0 | yes |
-| iip3, model_gain | | | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | | not built |
-| nf_dsb (stretch) | at most 14 dB | | | | | not built |
+## Getting started
 
-Every row that is missed or not built stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. That first run ended `SIGNOFF FAIL` because the pending list was not yet written. `.ci/run` on a clean clone of commit e16656d, with the pending list, an empty HOME and the shared folder beside it, then ended `SIGNOFF OPEN` with the same figures, after 17 minutes of wall time and 122 CPU-minutes. A second clean-clone run of commit 0f7d989 ended the same way with identical figures.
+You need ngspice 45 with the XSPICE code models and Icarus support, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, make, KLayout's Python module with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine this project was built on. `.ci/run` installs make, Tcl and tcllib and checks the rest.
 
-The CPU time of each bench at tt, taken from the same run's file times with one ngspice thread a run and eight runs at once, is given below. The wakeup bench holds a reference run and a wake run, and is above the 5 core-minute aim of the plan.
+Two commands cover normal use. `make conversion CORNER=ss_hot` runs one bench at one corner and prints its figures, and `make check` builds everything from source, runs the tests and signs off every configuration. `make help` lists every target with its CPU time at tt and the benches that `make BENCH CORNER=...` takes.
 
-| bench | CPU time at tt |
-|---|---|
-| conversion | 4.3 min |
-| wakeup | 8.2 min |
-| monitor (readings and gain run) | 4.7 min |
-| cmfb_loop | 55 s |
-| bias_start | 50 s |
-| powerdown (ff_hot) | 9 s |
+A bench run leaves its deck, log and data in `build/signoff/giefoldmixer.sim.BENCH/spec/BENCH/CORNER/`, and `signoff run signoff/NAME.toml` leaves `build/signoff/NAME/report.json` with `spec/table.md` and `spec/values.csv`. The layout is drawn into `build/gds/mixer_core.gds` by `make layout`, and `doc/mixer_core_layout.png` by `make layout-png`.
 
-Other benches run while designing (each with `make BENCH CORNER=...`, figures in `doc/design_notes.md`):
-
-| bench | what it shows |
-|---|---|
-| bias_block | bias currents, vref, fast-start pulse width, power and power-down current |
-| lo_buffer_block | duty, edges, current, settling and hold levels of one LO buffer |
-| ctrl_cosim, ctrl_gates | the test word under d_cosim and as kit cells, `ctrl_errors = 0` at every corner |
-| pd_blocks | the power-down current of each block alone at ff_hot |
-| opcheck | headroom of sink, buffer, input device and load while the LO runs |
-| cmfb_step | overshoot and settling of the common-mode loop after a current step |
-| gm_block | transconductance a side of gm_stage with its bias and the transformer primary, small signal at 100 MHz (project row gm_hold) |
-| bias_loop | phase margin of the gm replica loop and of the threshold-referenced sink loop, each opened at one gate (project row bias_loop_stability) |
-| trstn_powerup | the test word powered up through its header and loaded once, `powerup_errors = 0` |
+The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over 100 to 300 ns of a run from the operating point. It is taken without trim.
 
 ## Using the project
 
-You need the tools of the machine this project was built on: ngspice 45 with the XSPICE code models and Icarus support, Icarus Verilog 13, Yosys, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on that machine. It judges every row of the specification from the project's own benches. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+`signoff` judges every row of the specification from the project's own benches. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `make check` is the test command of this project.
 
 | command | what it does |
 |---|---|
-| `make` | builds the test word and runs conversion and wakeup at tt |
-| `make BENCH CORNER=ss_cold` | runs one bench at one corner through `signoff sim` |
+| `make` or `make help` | lists the targets with their CPU time at tt |
+| `make BENCH CORNER=ss_cold` | runs one bench at one corner through `signoff sim`; an unknown corner stops before anything runs |
 | `make powerdown` | runs the power-down bench at ff_hot |
+| `make layout`, `make layout-png` | draws the core, and its picture in `doc/` |
 | `make transformer` | resizes the transformer and rewrites `cells/transformer.spice` |
 | `make monitor-fit` | runs the monitor bench at tt and rewrites `signoff/monitor_fit.tcl` |
-| `make test` | runs the tests of the sizing routine and the measurements |
-| `make check` | builds, runs the tests, then `signoff run` on every configuration in `signoff/` (the test command of this project) |
+| `make monitor-samples` | runs 30 fixed-seed mismatch samples of the monitor at tt into `doc/monitor_samples.md` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (`benches/crossings.toml`) into `doc/crossings.md` |
+| `make test` | runs the tests of the sizing routine, the measurements, the loop reports and the Makefile |
+| `make check` | builds, runs the tests, then `signoff run` on every configuration in `signoff/` |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their worst case beside the slow transistors and their best case beside the fast ones.
+
+## Limitations
+
+The monitor predicts the gain from R_mon alone and cannot see the current gain of the stack, so its row is missed at the slow and fast corners (listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The common-mode loop's phase margin is 46 to 49 deg. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The model, the test-word logic bench and its flow, the noise estimate and the datasheet are not built yet.
