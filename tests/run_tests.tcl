@@ -64,6 +64,23 @@ set runner::helpers {
         error "could not run $script: $output"
     }
 
+    # Write rows the way wrdata does, with an optional line of names
+    proc write_wave {path names times args} {
+        set channel [open $path w]
+        if {[llength $names] > 0} {
+            puts $channel " [join $names {  }]"
+        }
+        set count [llength $times]
+        for {set i 0} {$i < $count} {incr i} {
+            set line [format " %.8e" [lindex $times $i]]
+            foreach column $args {
+                append line [format " % .8e" [lindex $column $i]]
+            }
+            puts $channel $line
+        }
+        close $channel
+    }
+
     # Read the figure 'name = number' from an output
     proc figure {output name} {
         if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {

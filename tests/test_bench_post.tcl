@@ -7,23 +7,6 @@ set flo 2.44e9
 set frf 2.465e9
 set rf_amp 14.142e-3
 
-# Write named columns the way wrdata does
-proc write_columns {path names times args} {
-    set channel [open $path w]
-    if {[llength $names] > 0} {
-        puts $channel " [join $names {  }]"
-    }
-    set count [llength $times]
-    for {set i 0} {$i < $count} {incr i} {
-        set line [format " %.8e" [lindex $times $i]]
-        foreach column $args {
-            append line [format " % .8e" [lindex $column $i]]
-        }
-        puts $channel $line
-    }
-    close $channel
-}
-
 # Sample an IF envelope and the RF on an uneven grid, starting at en
 proc mixer_wave {stop en envelope} {
     global pi fif flo frf rf_amp
@@ -60,7 +43,7 @@ lassign [mixer_wave 300e-9 -1.0 $steady] conv_t conv_if conv_rf
 test "conversion gain picks the columns by name" {
     set folder [file join $::scratch swapped]
     file mkdir $folder
-    write_columns [file join $folder conversion.dat] {time rf_diff if_diff} $conv_t $conv_rf $conv_if
+    write_wave [file join $folder conversion.dat] {time rf_diff if_diff} $conv_t $conv_rf $conv_if
     lassign [post conversion $folder] code output
     check {$code == 0} $output
     within [figure $output gain_db] $gain_expected 0.02 "with RF before IF"
@@ -69,7 +52,7 @@ test "conversion gain picks the columns by name" {
 test "conversion without column names fails" {
     set folder [file join $::scratch unnamed]
     file mkdir $folder
-    write_columns [file join $folder conversion.dat] {} $conv_t $conv_if $conv_rf
+    write_wave [file join $folder conversion.dat] {} $conv_t $conv_if $conv_rf
     lassign [post conversion $folder] code output
     check {$code != 0} $output
     check {[string match "*no column 'if_diff'*" $output]} $output
@@ -80,7 +63,7 @@ test "conversion data cut inside a number fails" {
     set folder [file join $::scratch cut]
     file mkdir $folder
     set path [file join $folder conversion.dat]
-    write_columns $path {time if_diff rf_diff} $conv_t $conv_if $conv_rf
+    write_wave $path {time if_diff rf_diff} $conv_t $conv_if $conv_rf
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -99,9 +82,9 @@ test "wake-up and settled gain of a known envelope" {
     set folder [file join $::scratch wake]
     file mkdir $folder
     lassign [mixer_wave 120e-9 -1.0 $steady] ref_t ref_if ref_rf
-    write_columns [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
+    write_wave [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
     lassign [mixer_wave 260e-9 10e-9 $rise] wake_t wake_if wake_rf
-    write_columns [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
+    write_wave [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
     lassign [post wakeup $folder] code output
     check {$code == 0} $output
     within [figure $output settled_gain_db] $gain_expected 0.02
@@ -116,9 +99,9 @@ test "a reference run cut to 25 ns fails" {
     set folder [file join $::scratch short_reference]
     file mkdir $folder
     lassign [mixer_wave 25e-9 -1.0 $steady] ref_t ref_if ref_rf
-    write_columns [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
+    write_wave [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
     lassign [mixer_wave 260e-9 10e-9 $rise] wake_t wake_if wake_rf
-    write_columns [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
+    write_wave [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
     lassign [post wakeup $folder] code output
     check {$code != 0} $output
     check {[string match "*shorter than*" $output]} $output

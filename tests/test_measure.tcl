@@ -23,22 +23,6 @@ proc time_grid {start stop low high} {
     return $times
 }
 
-# Write rows the way wrdata does, with an optional line of names
-proc write_wave {path names times args} {
-    set channel [open $path w]
-    if {[llength $names] > 0} {
-        puts $channel " [join $names {  }]"
-    }
-    set count [llength $times]
-    for {set i 0} {$i < $count} {incr i} {
-        set line [format " %.8e" [lindex $times $i]]
-        foreach column $args {
-            append line [format " % .8e" [lindex $column $i]]
-        }
-        puts $channel $line
-    }
-    close $channel
-}
 
 # Interpolate an envelope between (time, value) corners
 proc corners {points tau} {
