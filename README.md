@@ -64,7 +64,24 @@ TDI shifts into an 8-bit register on each rising TCK, entering at bit 7, so the 
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from the clean-clone `.ci/run` of commit 8d93a85 on 2026-12-23 (`signoff run` on both configurations; the core configuration ended SIGNOFF PASS). The core is drawn and extracted, so every whole-circuit figure is from the extracted core within the transistor circuit; block benches (gm_block, bias_loop, lo_buffer_block, lo_loop, stack_headroom) run on schematics. The core's area is 20,663 um² (94.9 um by 217.6 um).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | met |
+|---|---|---|---|---|---|---|
+| gain, conversion gain at 25 MHz IF (extracted core) | at least 8 dB | 9.68 | 12.77 | 10.69 | 8.47 | yes |
+| function, gain after wake-up (extracted core) | at least 8 dB | 9.68 | | 10.69 | 8.47 | yes at the corners read |
+| wakeup (extracted core) | at most 150 ns | 31.4 | | 33.0 | 20.0 | yes at the corners read |
+| monitor, predicted less transistor gain | at most 1.5 dB | 0.00 | 3.56 | 1.85 | 1.88 | no (listed) |
+| monitor_mismatch, 10 samples at tt | at most 1.5 dB | 3.02 (worst) | | | | no (listed) |
+| if_cm, running IF common mode less 0.6 V (project row) | within 30 mV | -5.2 | -28.2 | -5.1 | 13.5 | yes |
+| cmfb_stability, phase margin | at least 45 deg | 47.9 | 47.9 | 49.7 | 48.0 | yes |
+| gain_stretch (stretch) | at least 10 dB | 9.68 | | | | no |
+
+The function and wakeup figures at ss_cold were not yet written when this table was made; `signoff run` holds every row at every corner. The transconductor's gm a side (gm_block, schematic, commit d1fd8de) is 9.02, 9.72, 8.47 and 8.70 mS at tt, ss_cold, ss_hot and ff_hot. The sink and buffer headroom at the LO peak (stack_headroom, schematic, commit d36a597) is 69.9, 46.5, 31.9 and 39.4 mV at the four corners.
+
+The supply current at tt (current_budget, schematic blocks, commit 8d93a85's circuit) is 1.78 mA for the transconductor, 1.24 mA for the switching stack, 0.09 mA for the common-mode loop, 0.07 mA for the stack bias, 2.40 mA for both LO buffers and 0.36 mA for the bias, 5.94 mA or 7.13 mW in all (monitor off), inside the 12.5 mW limit.
+
+Every row that is missed or not built stands in `signoff/pending` with its reason.
 
 ## Getting started
 
