@@ -81,7 +81,7 @@ The function and wakeup figures at ss_cold were not yet written when this table 
 
 The supply current at tt (current_budget, schematic blocks, commit 8d93a85's circuit) is 1.78 mA for the transconductor, 1.24 mA for the switching stack, 0.09 mA for the common-mode loop, 0.07 mA for the stack bias, 2.40 mA for both LO buffers and 0.36 mA for the bias, 5.94 mA or 7.13 mW in all (monitor off), inside the 12.5 mW limit.
 
-Every row that is missed or not built stands in `signoff/pending` with its reason.
+That run took 24 min 42 s of wall time and 162 CPU-minutes on 8 cores. Its models configuration ended SIGNOFF FAIL only on monitor_mismatch (worst sample 3.02 dB), which was then added to `signoff/pending`; every other failing item was already listed. Every row that is missed or not built stands in `signoff/pending` with its reason.
 
 ## Getting started
 
