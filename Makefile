@@ -1,7 +1,6 @@
 # giefoldmixer build and benches
 
 CONFIG := signoff/giefoldmixer.toml
-CORE_CONFIG := signoff/core.toml
 CORNER ?= tt
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/giefoldmixer.limits.toml)
@@ -77,7 +76,7 @@ crossings: build
 test:
 	tclsh tests/run_tests.tcl
 
-## signoff: signoff run on every configuration in signoff/ [20 min on 8 cores]
+## signoff: signoff run on every configuration in signoff/ [25 min on 8 cores]
 signoff: build
 	@failed=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
