@@ -28,7 +28,7 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The CMFB drew 216 nA in power-down at ff_hot.** The IF floats near VDD in power-down, so the sense-side error device stayed on, and each tail was the only off device in its path. The sense node is now pulled to VSS in power-down (xcmoff).
 
-**An operating point at ss_cold returned NaN once.** Right after the buffer change, the opcheck bench at ss_cold stopped with "Transient op failed, timestep too small", every node at NaN after gmin and source stepping had failed. A plain `op` of the same circuit converged, and each of the three changes reverted alone also converged. The cause was not found. The failure did not come back after the CMFB changes below, and every bench has since run at ss_cold, but the operating point there may be fragile.
+**An operating point at ss_cold returned NaN once.** Right after the buffer change, the opcheck bench at ss_cold stopped with "Transient op failed, timestep too small", every node at NaN after gmin and source stepping had failed. A plain `op` of the same circuit converged, and each of the three changes reverted alone also converged. The cause was not found. The failure did not come back after the CMFB changes below, and every bench has since run at ss_cold, but the operating point there may be fragile. It came back in the clean-clone run of commit 8d93a85: the wake run of the wakeup bench at ss_cold (power-down operating point on the extracted core) stopped the same way, so function and wakeup had no figure there, and CI failed. A plain `op` of that deck in power-down failed at ss_cold and converged at ss with 27 C and at tt with -40 C. Compared between two runs with a 1e12 and a 1e14 ohm shunt on every node, the nodes that moved by 0.4 to 0.8 V were all floating in power-down: the switched test-word supply VDDT with everything on it, the IF nets, and the first-stage nodes of the LO buffers. At -40 C on the slow corner their leakage is too small for the solver. A 1 Gohm resistor from VDDT to VSS alone, or from the IF nets alone, let the operating point converge; one on the LO buffer's first stage did not. The fix is in the circuit: an NMOS clamp (xvddtclamp) holds VDDT at VSS while TRSTN is low, so the test word and the inputs of the always-on gates that take its bits sit at VSS instead of floating, which could also have drawn crowbar current in those gates. With it the wakeup bench at ss_cold gives 12.77 dB and 45.7 ns (`signoff sim ... wakeup --corner ss_cold`), powerdown at ff_hot stays at 0.775 uA and powerup_word at tt at 0 errors.
 
 ## Simulation time
 
