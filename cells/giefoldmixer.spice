@@ -14,7 +14,7 @@ xvddtclamp VDDT trstb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 xcvddt VDDT VSS cap_cmim w=10u l=10u $ 0.15 pF local decoupling of the switched supply
 
 * test-word reset, released only after VDDT is up
-xrrst TRSTN trd VSS rppd w=0.5u l=96u b=0 $ 50 kohm
+xrrst VDDT trd VSS rppd w=0.5u l=96u b=0 $ 50 kohm, fed from VDDT so that the release waits for the supply of the word, whatever the edge rate of TRSTN
 xcrst trd VSS cap_cmim w=12u l=12u $ 0.22 pF, about 11 ns with the resistor
 xrstbuf rstn trd VDDT VSS sg13g2_buf_1
 

@@ -118,10 +118,12 @@ that will bring it, and the item stands in ``signoff/pending``.
      - TRSTN removes the test word's power, so its reset releases before VDDT is
        up and the register can power up with gm_off or sw_off set.
      - serious
-     - The test word's reset is a copy of TRSTN delayed by an RC and buffered
-       from VDDT itself, so it stays low until VDDT is up.
-     - ``trstn_powerup`` on the synthesised netlist with the header, judged by
-       the project row ``powerup_word`` at tt and ff_hot.
+     - The test word's reset is VDDT delayed by an RC and buffered from VDDT
+       itself, so it stays low until VDDT is up, whatever the edge rate of
+       TRSTN. An NMOS clamp holds VDDT at VSS while TRSTN is low.
+     - ``trstn_powerup`` on the synthesised netlist with the header, with a
+       1 ns and an 80 ns TRSTN edge, judged by the project row
+       ``powerup_word`` at tt and ff_hot.
 
 Review of the first circuit
 ---------------------------

@@ -49,7 +49,7 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 
 ## Test word
 
-TDI shifts into an 8-bit register on each rising TCK, entering at bit 7, so the first bit sent ends in bit 0. A rising TLE copies the register into the active word. The word runs from VDDT, which a PMOS header switches on while TRSTN is high, and its reset is a copy of TRSTN that an RC delays and a buffer on VDDT releases only once VDDT is up. The bits act only after the first TLE that follows the rise of TRSTN, which an always-on flip-flop records.
+TDI shifts into an 8-bit register on each rising TCK, entering at bit 7, so the first bit sent ends in bit 0. A rising TLE copies the register into the active word. The word runs from VDDT, which a PMOS header switches on while TRSTN is high, and its reset is VDDT itself, delayed by an RC and buffered on VDDT, so it releases only once VDDT is up, however slowly TRSTN rises. While TRSTN is low, VDDT is clamped to VSS. The bits act only after the first TLE that follows the rise of TRSTN, which an always-on flip-flop records.
 
 | bit | name | function |
 |---|---|---|

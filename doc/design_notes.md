@@ -99,6 +99,8 @@ The power-down breakdown of the always-on cells and the header at ff_hot, read d
 
 **A SPICE register powers up at zero, so a plain word check cannot tell a working reset from a missing one.** An `.ic` on the storage nodes did not help, because the forced nodes of the unpowered cells fed VDDT. The trstn_powerup bench instead puts bench-only 5 fF capacitors from VDDT to the storage node of shift and word bits 0 to 3, which tilt them toward one as VDDT rises. With the delayed reset the bench gives 0 errors. A copy with the reset released together with TRSTN gave 8 (hand run at tt).
 
+**A slow TRSTN edge released the reset before VDDT was up.** The reset RC was fed from TRSTN, so with TRSTN rising over 80 ns the delay ran while the header was still turning on, and the reset released 1.4 ns before VDDT reached 90% (trstn_powerup at tt with an 80 ns edge, the RC fed from TRSTN: reset_margin_edge80_ns = -1.37, one error). The RC is now fed from VDDT, so the delay starts only once the word has its supply, and the VDDT clamp discharges it when TRSTN falls. trstn_powerup now runs a 1 ns and an 80 ns edge from power-up in one deck: the reset releases 7.9 and 6.9 ns after VDDT is up at tt, and 6.3 and 5.5 ns at ff_hot, with 0 errors (`signoff sim ... trstn_powerup`, both corners of powerup_word).
+
 ## Layout
 
 **signoff extract found no subcircuits for the core's blocks.** The first extraction of a one-device layout stopped with "the schematic of mixer_core has no .subckt gm_stage", because a configuration of kind analog takes subcircuits only from its listed cells. `signoff/core.toml` therefore lists gm_stage, cg_buffer, quad and if_load, and the blocks that the conversion bench needs around the core, each as a `[[cell]]` with `layout = ""`. No flattened schematic of the core is needed.
