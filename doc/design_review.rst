@@ -276,12 +276,16 @@ findings below are open and stand in ``signoff/pending``.
      - In power-down several LO-buffer paths hold one off PMOS alone across
        1.32 V (about 115 um of minimum-length devices), computed.
      - moderate
-     - Not made yet: gated headers and footers or other parked levels.
-     - ``powerdown`` at ff_hot (0.73 uA on the schematic against 2 uA);
-       ``pd_blocks`` for each block.
+     - Not made, because the paths are the output drivers (40 um PMOS and
+       20 um NMOS a phase), which would need series devices as wide as
+       themselves in the path that drives the quad gates at 2.44 GHz. Both
+       LO buffers leak 437 nA at ff_hot (``pd_blocks``), and the whole circuit
+       0.78 uA against 2 uA (``powerdown``, commit 8bafb32).
+     - ``powerdown`` and ``pd_blocks`` at ff_hot.
    * - A5
      - Long-channel PMOS devices in the bias stand alone across the supply in
        power-down.
      - minor
-     - Not made yet: series gated devices or far nodes parked at VDD.
+     - Not made, because the bias leaks 59 nA at ff_hot (``pd_blocks``,
+       commit 8bafb32), under a tenth of the whole circuit's 0.78 uA.
      - ``powerdown`` and ``pd_blocks`` at ff_hot.
