@@ -1,17 +1,11 @@
 # Bias loop-gain bench
+source [file join [file dirname [info script]] ngspice_deck.tcl]
+
 
 # Loops probed: name, device whose gate is opened, the net on that gate
 set loops {
     gm    xout e
     sink  xm13 y
-}
-
-# Read a setting that signoff passes in the environment
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this bench through signoff"
-    }
-    return $::env($name)
 }
 
 proc read_text {path} {
@@ -82,26 +76,6 @@ proc loop_margin {gain crossover phase} {
         return 0.0
     }
     return $margin
-}
-
-# Run one deck and stop on any ngspice error
-proc run_deck {folder name} {
-    set log [file join $folder $name.log]
-    puts "running $name.sp"
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name.sp: $message; see $log"
-    }
-    set text [read_text $log]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|failed!} $line]} {
-            error "ngspice reported '[string trim $line]' in $log"
-        }
-    }
-    return $text
 }
 
 proc main {} {

@@ -1,12 +1,6 @@
 # LO buffer loop-gain bench
+source [file join [file dirname [info script]] ngspice_deck.tcl]
 
-# Read a setting that signoff passes in the environment
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this bench through signoff"
-    }
-    return $::env($name)
-}
 
 # Copy the lo_buffer subcircuit with one resistor's gate end brought out
 proc break_loop {text name resistor gate} {
@@ -61,23 +55,9 @@ proc main {} {
     close $channel
 
     # Run and pass on the figures
-    puts "lo_loop: running ngspice"
-    set log [file join $folder lo_loop.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b lo_loop.sp > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed: $message; see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [run_deck $folder lo_loop]
     set margins 0
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|failed!} $line]} {
-            error "ngspice reported '[string trim $line]' in $log"
-        }
         if {[regexp {^(loop_gain_dc_\d_db|crossover_\d_mhz|margin_\d_deg|phase_margin_deg) = (\S+)} $line -> name value]} {
             puts "$name = $value"
             if {$name eq "phase_margin_deg"} {

@@ -1,16 +1,9 @@
 # Monitor bench
 source [file join [file dirname [info script]] bench_post.tcl]
+source [file join [file dirname [info script]] ngspice_deck.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set fit_path [file join $root signoff monitor_fit.tcl]
-
-# Read a setting that signoff passes in the environment
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this bench through signoff"
-    }
-    return $::env($name)
-}
 
 # Write a deck from the corner header, the cells and the project's files
 proc write_deck {path title ctrl_view body control} {
@@ -26,27 +19,6 @@ proc write_deck {path title ctrl_view body control} {
     puts $channel $control
     puts $channel ".end"
     close $channel
-}
-
-# Run one deck and stop on any ngspice error
-proc run_deck {folder name} {
-    set log [file join $folder $name.log]
-    puts "running $name.sp"
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name.sp: $message; see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|failed!|mismatched XSPICE} $line]} {
-            error "ngspice reported '[string trim $line]' in $log"
-        }
-    }
 }
 
 # Copy the d_cosim view with its Icarus image linked into the run folder

@@ -78,13 +78,18 @@ test "conversion data cut inside a number fails" {
 # Rise linearly from 10 ns after EN to the final amplitude 60 ns later
 set rise [list tau [list expr "min(1.0, max(0.0, (\$tau - 10e-9) / 60e-9)) * $if_amp"]]
 
+# Write a wake case: a steady reference of the given length and a 260 ns rising wake run
+proc write_wake_case {folder reference_length} {
+    file mkdir $folder
+    lassign [mixer_wave $reference_length -1.0 $::steady] ref_t ref_if ref_rf
+    write_wave [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
+    lassign [mixer_wave 260e-9 10e-9 $::rise] wake_t wake_if wake_rf
+    write_wave [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
+}
+
 test "wake-up and settled gain of a known envelope" {
     set folder [file join $::scratch wake]
-    file mkdir $folder
-    lassign [mixer_wave 120e-9 -1.0 $steady] ref_t ref_if ref_rf
-    write_wave [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
-    lassign [mixer_wave 260e-9 10e-9 $rise] wake_t wake_if wake_rf
-    write_wave [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
+    write_wake_case $folder 120e-9
     lassign [post wakeup $folder] code output
     check {$code == 0} $output
     within [figure $output settled_gain_db] $gain_expected 0.02
@@ -97,11 +102,7 @@ test "wake-up and settled gain of a known envelope" {
 
 test "a reference run cut to 25 ns fails" {
     set folder [file join $::scratch short_reference]
-    file mkdir $folder
-    lassign [mixer_wave 25e-9 -1.0 $steady] ref_t ref_if ref_rf
-    write_wave [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
-    lassign [mixer_wave 260e-9 10e-9 $rise] wake_t wake_if wake_rf
-    write_wave [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
+    write_wake_case $folder 25e-9
     lassign [post wakeup $folder] code output
     check {$code != 0} $output
     check {[string match "*shorter than*" $output]} $output
