@@ -43,32 +43,37 @@ xm17 z en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 * The loop holds the secant gm of two 1:16 replicas of the input device, cascoded
 * as in gm_stage, whose gates straddle ib_gm (the gm_stage diode node) by the
 * drop of the string. It trims the current into that diode until
-* I(xra) - I(xrb) = I(xtgt), so the gm at vg is I(xtgt)/(I_string*R) whatever the
-* currents' level. I(xtgt) comes from the threshold-referenced mirror and the
-* string mostly from the constant-gm core, whose ratio rises at the slow corners
-* by about the 10% that the rppd spread takes, so gm holds within 0.7 dB of tt.
-xsrc ga pg VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the string from the constant-gm core
-xrsa ga ib_gm VSS rppd w=1u l=7.2u $ half of R, about 2 kohm with its ends
-xrsb ib_gm gb VSS rppd w=1u l=7.2u $ matches xrsa, so vg sits mid-way
-xsnk gb nref VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 6.4 uA out of the string, the threshold-referenced share; vg takes the difference
-xnrefp nref z VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 8.4 uA from the threshold-referenced mirror
-xnref nref nref VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink reference, long for ratio accuracy at the drain voltages of e and gb
+* I(xra) - I(xrb) = I(xtgt), so the gm at vg is I(xtgt)/(I_string*R).
+* String and target are copies of one threshold-referenced current, so gm is
+* N/R and follows the rppd corner. A string current taken from the constant-gm
+* core moved the drop by 11% at one sigma of mismatch, because that core turns
+* the threshold offset of xm1 and xm2 into current.
+xsrc ga z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ 20 uA into the string, a copy of xm14
+xrsa ga ib_gm VSS rppd w=2u l=41u $ half of R, about 5.4 kohm, about 217 mV across the string; 2 um wide for matching
+xrsb ib_gm gb VSS rppd w=2u l=41u $ matches xrsa
+xsnk gb nref VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 uA out of the string, 1:1 with xnref, so vg sits mid-way
+xnrefp nref z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ 20 uA from the threshold-referenced mirror, matches xsrc
+xnref nref nref VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink reference, 2 um by 2 um for ratio accuracy at the drain voltages of e and gb
 xnoff nref enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the sinks in power-down
-xtgt e nref VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u $ target difference current, 2:1 with xnref, 18 uA at tt
+xtgt e nref VSS VSS sg13_lv_nmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=10.88u pd=2.28u $ target difference current, six fingers of xnref, 126 uA at tt
 
 * replicas at the string ends
-xra xa ga VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3 um finger of the input device, 1:16, 66 uA at tt
+* Place xra and xrb side by side in one row with a dummy finger at each end,
+* and xca and xcb likewise, because their threshold offset against a 217 mV
+* drop sets the gm spread. More fingers at 0.13 um cost about 0.15 mA of bias
+* current for each further 3 um a side.
+xra xa ga VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3 um finger of the input device, 1:16, 142 uA at tt
 xca pa en xa VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ cascode as in gm_stage, gate at VDD while on
-xrb xb gb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xra
+xrb xb gb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xra, 15 uA at tt
 xcb e en xb VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xca
-xpa pa pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=19.64u pd=3.04u $ takes I(xra); wide for a VSG near 0.5 V, so the cascode keeps 0.15 to 0.2 V (8 um left it in triode)
-xpe e pa VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=19.64u pd=3.04u $ returns I(xra) against I(xrb) + I(xtgt)
+xpa pa pa VDD VDD sg13_lv_pmos w=64u l=0.3u ng=16 as=13.36p ad=12.16p ps=22.68u pd=6.08u $ takes I(xra); wide for a VSG near 0.5 V, so the cascode keeps its VDS (8 um left it in triode)
+xpe e pa VDD VDD sg13_lv_pmos w=64u l=0.3u ng=16 as=13.36p ad=12.16p ps=22.68u pd=6.08u $ returns I(xra) against I(xrb) + I(xtgt)
 xpaoff pa en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the mirror in power-down
-xce e VDD cap_cmim w=15u l=15u $ 0.34 pF, dominant pole of the loop, 81 to 90 deg of margin
+xce e VDD cap_cmim w=26u l=26u $ 1 pF, dominant pole of the loop; 0.34 pF left 45 deg against the pole at pa of the wider mirror
 
 * loop output into the gm_stage diode
 xsw sw enb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second off device in power-down, e floats there
-xout ib_gm e sw VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=18.12u pd=1.52u $ 24 uA at tt, the current density of xpa so e sits near pa and xpe copies I(xra) well
+xout ib_gm e sw VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=18.12u pd=1.52u $ 25 uA at tt, near the current density of xpa so e sits near pa and xpe copies I(xra) well
 
 * outputs
 xm19 ib_cg z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA from the threshold reference, so the buffer gate holds its drop at cold
