@@ -1,5 +1,5 @@
-# Monitor gain fit, written by make monitor-fit (scripts/monitor_bench.tcl) at tt from MON 4.533944e-01 V open and 2.402972e-01 V loaded, gain 9.6826863181302 dB
-set gain_fit 9.682686318
-set current_fit 5.112662429e-05
-set resistance_fit 8868.068375
+# Monitor gain fit, written by make monitor-fit (scripts/monitor_bench.tcl) at tt from MON 4.638209e-01 V open and 2.460932e-01 V loaded, gain 9.838895508493726 dB
+set gain_fit 9.838895508
+set current_fit 5.242473489e-05
+set resistance_fit 8847.367583
 set exponent 0
