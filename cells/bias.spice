@@ -49,7 +49,7 @@ xm17 z en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 * core moved the drop by 11% at one sigma of mismatch, because that core turns
 * the threshold offset of xm1 and xm2 into current.
 xsrc ga z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ 20 uA into the string, a copy of xm14
-xrsa ga ib_gm VSS rppd w=2u l=41u $ half of R, about 5.4 kohm, about 217 mV across the string; 2 um wide for matching
+xrsa ga ib_gm VSS rppd w=2u l=41u $ half of R, about 5.3 kohm, so 217 mV across the string at tt; 2 um wide for matching
 xrsb ib_gm gb VSS rppd w=2u l=41u $ matches xrsa
 xsnk gb nref VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 uA out of the string, 1:1 with xnref, so vg sits mid-way
 xnrefp nref z VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u $ 20 uA from the threshold-referenced mirror, matches xsrc
@@ -59,9 +59,10 @@ xtgt e nref VSS VSS sg13_lv_nmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=10.88u pd=
 
 * replicas at the string ends
 * Place xra and xrb side by side in one row with a dummy finger at each end,
-* and xca and xcb likewise, because their threshold offset against a 217 mV
-* drop sets the gm spread. More fingers at 0.13 um cost about 0.15 mA of bias
-* current for each further 3 um a side.
+* and xca and xcb likewise, because their threshold offset against the 217 mV
+* drop sets most of the gm spread. A second 3 um finger a side drew about
+* 0.18 mA more at tt and narrowed the spread only from 0.52 to 0.39 dB, so
+* one finger is kept.
 xra xa ga VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ one 3 um finger of the input device, 1:16, 142 uA at tt
 xca pa en xa VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ cascode as in gm_stage, gate at VDD while on
 xrb xb gb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xra, 15 uA at tt
