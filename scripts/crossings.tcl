@@ -23,12 +23,18 @@ proc corner_settings {name} {
     error "corner $name is not in $::config"
 }
 
-# Run one bench at one corner and keep its figure line, its row lines and its verdict
-proc run_bench {bench corner} {
+# Start one bench at one corner in the background
+proc start_bench {bench corner} {
     set out [file join build crossings $bench.$corner]
     puts "running $bench at $corner"
     flush stdout
-    set failed [catch {exec signoff sim $::config $bench --corner $corner --out $out 2>@1} output]
+    return [open [list |signoff sim $::config $bench --corner $corner --out $out 2>@1] r]
+}
+
+# Wait for a started bench and keep its figure line, its row lines and its verdict
+proc finish_bench {channel bench corner} {
+    set output [read $channel]
+    set failed [catch {close $channel} message]
     set figures {}
     set rows {}
     foreach line [split $output \n] {
@@ -39,7 +45,7 @@ proc run_bench {bench corner} {
         }
     }
     if {$failed} {
-        set status "failed: [lindex [split [string trim $output] \n] end]"
+        set status "failed: [lindex [split [string trim "$output\n$message"] \n] end]"
     } elseif {$figures eq ""} {
         set status "failed: no figure line"
     } elseif {[lsearch -glob $rows "*missed*"] >= 0} {
@@ -70,12 +76,16 @@ proc main {argv} {
         append commit " with uncommitted changes"
     }
 
-    # Run every bench at every crossing
+    # Run each bench at the five crossings at once, one ngspice run for each
     set results {}
     set misses 0
-    foreach corner $::corners {
-        foreach bench $benches {
-            set result [run_bench $bench $corner]
+    foreach bench $benches {
+        set channels {}
+        foreach corner $::corners {
+            dict set channels $corner [start_bench $bench $corner]
+        }
+        foreach corner $::corners {
+            set result [finish_bench [dict get $channels $corner] $bench $corner]
             dict set results $bench $corner $result
             if {[lindex $result 0] ne "ran"} {
                 incr misses
