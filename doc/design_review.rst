@@ -252,18 +252,25 @@ findings below are open and stand in ``signoff/pending``.
        3 um by 0.13 um devices) is 27% of the 32.8 mV across the string, so gm
        moves by about -2.1 and +2.7 dB at one sigma, computed.
      - serious
-     - Not made yet: about 100 mV across the string and replicas of about four
-       times the area, interdigitated.
-     - ``monitor_mismatch`` (10 samples at tt) shows the gain spread; a
-       Monte Carlo run of the bias alone is not built.
+     - 217 mV across the string, its current and the target from one
+       threshold-referenced mirror, and larger reference devices. The
+       replicas stay one 3 um finger each, placed side by side with a dummy
+       at each end, because in the kit's mismatch model a second finger a
+       side narrowed the gm spread only from 0.52 to 0.39 dB at 0.18 mA more.
+       A scratch Monte Carlo of gm_block (seeds 1 to 20, tt, not committed)
+       gave a gm spread of 0.52 dB at one sigma against 2.53 dB before.
+     - ``monitor_mismatch`` (10 samples at tt, worst error 1.26 dB on commit
+       8604ee0) and ``make monitor-samples`` (30 samples).
    * - A2
      - The string current comes from the constant-gm core and the target from
        the threshold reference, so the gm target drifts with temperature by
        about +2.3 and -2.0 dB at -40 and 85 C at tt, computed.
      - moderate
-     - Not made yet: both string ends and the target from one reference.
-     - ``gm_hold`` at every corner (within 0.65 dB of tt on the schematic,
-       which covers the corners but not tt at -40 and 85 C).
+     - Fixed with A1: string and target come from one reference, so gm
+       moves +0.08 and -0.05 dB from 27 C at -40 and 85 C at tt
+       (``gm_block --at temp=-40,27,85``; before +0.54 and -0.56 dB).
+     - ``gm_hold`` at every corner (8.32 to 10.36 mS against 8.03 mS on the
+       schematic).
    * - A3
      - The quad-source replica's drain follows VDD while the real switch's
        drain sits at 0.6 V, so above about 1.15 V the buffer gate rises more

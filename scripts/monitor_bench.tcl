@@ -67,6 +67,15 @@ proc main {} {
         "let if_diff = v(ifp) - v(ifn)"
         "let rf_diff = v(rfp) - v(rfn)"
         "wrdata monitor_gain.dat if_diff rf_diff"
+        "let if_cm = (v(ifp) + v(ifn))/2"
+        "let if_cm_v = -99"
+        "let if_offset_v = -99"
+        "meas tran if_cm_v avg if_cm from=100n to=300n"
+        "meas tran if_offset_v avg if_diff from=100n to=300n"
+        "let if_cm_offset_mv = 1000*(if_cm_v - 0.6)"
+        "let if_offset_mv = 1000*if_offset_v"
+        "echo \"if_cm_offset_mv = $&if_cm_offset_mv\""
+        "echo \"if_offset_mv = $&if_offset_mv\""
         .endc
     } \n]
     write_deck [file join $folder gain.sp] "monitor gain run at $corner" \
@@ -75,6 +84,15 @@ proc main {} {
     set data [measure::read_data [file join $folder monitor_gain.dat]]
     set gain [lindex [window_gain $data 100e-9 300e-9] 0]
     measure::figure gain_db $gain
+
+    # Pass on the running IF common mode and the differential IF offset, whole IF periods
+    foreach name {if_cm_offset_mv if_offset_mv} {
+        set value [logged [file join $folder gain.log] $name]
+        if {abs($value) > 1e4} {
+            error "$name reads $value, so its measure found no value"
+        }
+        measure::figure $name $value
+    }
 
     # Fit once at typical, or predict
     if {[info exists ::env(MONITOR_FIT_OUT)]} {

@@ -123,6 +123,10 @@ These entries come from the runs made while the slow corners were closed. Each n
 
 **The rppd spread alone took 0.8 dB at the slow corners (gm_block).** A gm of N/R follows the resistor corner. The target current now comes from the threshold-referenced mirror and 60% of the string current from the constant-gm core, whose ratio rises at the slow corners, so gm lies +0.65, -0.55 and -0.32 dB from tt at ss_cold, ss_hot and ff_hot.
 
+**Larger replicas alone barely narrowed the gm spread under mismatch (scratch Monte Carlo of gm_block, 20 seeds, tt).** Two-finger replicas over a 100 mV string still spread gm by 0.71 dB at one sigma, because the string current came from the constant-gm core, which turns the threshold offset of its own pair into current, so the drop moved by 11%. String and target now come from the one threshold-referenced mirror and the string drops 217 mV, which gives 0.52 dB. gm then follows the rppd corner again (8.32, 8.23 and 10.36 mS at ss_cold, ss_hot and ff_hot against 9.18 mS at tt, gm_block), which the monitor's 1/R_mon predictor tracks.
+
+**The wider loop mirror cost the gm loop its margin (bias_loop, tt).** With 64 um mirror devices the loop crossed at 115 MHz with 44.9 deg, because of a pole at node pa. xce went from 0.34 pF to 1 pF, which gives 62 to 70 deg at every corner.
+
 **A higher-gain mirror in the gm loop did not help (bias_loop, gm_block, tt).** Mirror devices of 48 um by 0.6 um raised the loop's DC gain from 12.5 to 15.5 dB but cut its margin from 81 to 59 deg, and the corner spread stayed the same. The change was reverted.
 
 **The sink loop of the bias had 25 deg of margin (bias_loop, tt).** With 0.22 pF at node y it crossed at 228 MHz, near the poles at z and x. With 1 pF the margin is 66 to 74 deg at every corner.
@@ -148,3 +152,16 @@ These entries come from the runs made while the slow corners were closed. Each n
 **The common-mode loop had only 14 to 19 dB of gain (cmfb_loop, scratch copies).** Halving the degeneration gave 3.4 dB more at 56 deg, longer loads 3.1 dB at 59 deg, and both together 25 dB at about 47 deg. Doubling the tails and the diode gave 59 deg but a -57 mV offset at tt. Both changes were kept, with a 4.2 um diode, so the margin is thin (46 to 49 deg).
 
 **The gain at tt fell by about 1 dB with the wide quad (conversion, tt).** The stack work alone took tt from 11.06 to 10.00 dB on the schematic. Together with the transconductor work the extracted whole circuit gives 9.68 dB at tt and 8.47 dB at ff_hot against 12.77 dB at ss_cold. The cause is not isolated; the capacitance of the 48 um switches on the quad source and the transformer, then still sized for 170 ohm against the 245 ohm that the buffer presents, are the likely parts. Resizing for 245 ohm moved the gain by less than 0.1 dB (conversion at every corner, both transformers).
+
+## Monitor
+
+**The monitor misses at ss_cold because the stack's gain at the IF spreads over the corners.** With gm held, the whole-circuit gain still ran from 8.5 to 12.8 dB (b0e3001). An IF impedance run with the quad held (if_impedance) shows that the circuit itself shunts the 2 kohm load by 4.4, 9.2, 8.0 and 2.8 kohm at tt, ss_cold, ss_hot and ff_hot. The on switches sit deep in triode (59 mV of VDS at tt), so the IF sees the drains of the common-gate pair, whose sources the secondary shorts at the IF, in parallel with the PMOS loads (about 10 kohm a side) and the CMFB sense resistors (20 kohm a side). That shunt is what the monitor cannot see.
+
+**A longer common-gate pair cost 3.3 dB (conversion, tt).** 160 um by 0.5 um devices with 120 um by 0.6 um loads gave 6.43 dB, and the held shunt rose only from 4.0 to 4.9 kohm. A DC sweep of one device at 0.6 mA gave 0.63, 0.57 and 0.47 mS of output conductance at 0.13, 0.26 and 0.5 um of length, because a longer device falls into weak inversion, while its capacitance loads the secondary and the quad source. The pair stays 40 um by 0.13 um.
+
+**Longer IF loads cost the CMFB its margin, and less CMFB gain moved the IF common mode (cmfb_loop and conversion).** Loads of 120 um by 0.6 um raised the shunt to 4.7 to 11.6 kohm and the gain by 0.1 to 0.2 dB only. The fourfold gate area put a pole at the load gates, which cut the margin to 36 to 37 deg. A 6 kohm degeneration restored 50 to 52 deg, but the running IF common mode at ss_cold fell to -43.8 mV. The loads and the CMFB were returned to their earlier sizes.
+
+**A tank tuned to the held-state current peak lost 0.7 dB (conversion, tt).** With the quad held, the secondary current peaks at 2.6 to 2.7 GHz, but the running circuit gains most near the present tuning (9.15, 9.86, 9.72 and 9.36 dB for 0.30, 0.41, 0.45 and 0.50 pF in the sizing routine). The transformer was kept.
+
+**A monitor run at one corner also ran the mismatch samples there.** `signoff sim ... monitor --corner ss_cold` starts the ten samples of monitor_mismatch as well. Corner runs of the monitor take `--samples 0`.
+
