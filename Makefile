@@ -60,15 +60,15 @@ $(BENCHES): corner-check build
 powerdown: build
 	$(SIM) powerdown --corner ff_hot
 
-## monitor-fit: run the monitor at tt and rewrite signoff/monitor_fit.tcl [5 min]
+## monitor-fit: run the monitor at tt and rewrite signoff/monitor_fit.tcl [8 min]
 monitor-fit: build
 	MONITOR_FIT_OUT=$(CURDIR)/signoff/monitor_fit.tcl $(SIM) monitor --corner tt --samples 0
 
-## monitor-samples: 30 fixed-seed mismatch samples of the monitor at tt, into doc/monitor_samples.md [150 min]
+## monitor-samples: 30 fixed-seed mismatch samples of the monitor at tt, into doc/monitor_samples.md [150 CPU-min, 40 min on 8 cores]
 monitor-samples: build
 	tclsh scripts/monitor_samples.tcl -samples 30 -out doc/monitor_samples.md
 
-## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [40 min]
+## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [60 CPU-min, 30 min on 8 cores]
 crossings: build
 	tclsh scripts/crossings.tcl -out doc/crossings.md $(CROSSING_BENCHES)
 

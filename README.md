@@ -42,7 +42,7 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 | if_load | cells/if_load.spice | PMOS current sources and 1 pF IF filter capacitors |
 | cmfb | cells/cmfb.spice | rppd sense pair, error pair with tails copied from the sink, load mirror diode |
 | lo_buffer | cells/lo_buffer.spice | both LO phases: split-gate first stage, AC-coupled second stage, cross-coupled pair that holds the phases in antiphase, tapered chain, run and hold modes |
-| bias | cells/bias.spice | constant-gm core with start-up, replica loop that holds the transconductor's gm, threshold-referenced sink and buffer currents, 0.6 V reference, fast-start pulse |
+| bias | cells/bias.spice | constant-gm core with start-up, replica loop that holds the transconductor's gm at a mirror ratio over the string resistance, threshold-referenced string, target, sink and buffer currents, 0.6 V reference, fast-start pulse |
 | monitor | cells/monitor.spice | 1:4 replica of one transconductor half, mirrored into an rppd at MON |
 | giefoldmixer | cells/giefoldmixer.spice | top netlist: blocks, TRSTN header, always-on enable cells, test-pin pull-downs |
 | ctrl | rtl/ctrl.sv | test word (SystemVerilog), with SPICE views `rtl/ctrl_cosim.spice` (d_cosim under Icarus), `rtl/ctrl_idle.spice` and the synthesised `build/ctrl_gates.spice` |
@@ -79,7 +79,7 @@ The figures below come from the clean-clone `.ci/run` of commit 8d93a85 on 2026-
 
 The function and wakeup figures at ss_cold were not yet written when this table was made; `signoff run` holds every row at every corner. The transconductor's gm a side (gm_block, schematic, commit d1fd8de) is 9.02, 9.72, 8.47 and 8.70 mS at tt, ss_cold, ss_hot and ff_hot. The sink and buffer headroom at the LO peak (stack_headroom, schematic, commit d36a597) is 69.9, 46.5, 31.9 and 39.4 mV at the four corners.
 
-The supply current at tt (current_budget, schematic blocks, commit 8d93a85's circuit) is 1.78 mA for the transconductor, 1.24 mA for the switching stack, 0.09 mA for the common-mode loop, 0.07 mA for the stack bias, 2.40 mA for both LO buffers and 0.36 mA for the bias, 5.94 mA or 7.13 mW in all (monitor off), inside the 12.5 mW limit.
+The supply current at tt (current_budget, schematic blocks, commit 7a81fec) is 1.83 mA for the transconductor, 1.24 mA for the switching stack, 0.09 mA for the common-mode loop, 0.07 mA for the stack bias, 2.40 mA for both LO buffers and 0.54 mA for the bias, 6.17 mA or 7.40 mW in all (monitor off), inside the 12.5 mW limit.
 
 That run took 24 min 42 s of wall time and 162 CPU-minutes on 8 cores. Its models configuration ended SIGNOFF FAIL only on monitor_mismatch (worst sample 3.02 dB), which was then added to `signoff/pending`; every other failing item was already listed. Every row that is missed or not built stands in `signoff/pending` with its reason.
 
@@ -114,4 +114,4 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone and cannot see the current gain of the stack, so its row is missed at the slow and fast corners (listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The common-mode loop's phase margin is 46 to 49 deg. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The model, the test-word logic bench and its flow, the noise estimate and the datasheet are not built yet.
+The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The model, the test-word logic bench and its flow, the noise estimate and the datasheet are not built yet.
