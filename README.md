@@ -64,24 +64,30 @@ TDI shifts into an 8-bit register on each rising TCK, entering at bit 7, so the 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 8d93a85 on 2026-12-23 (`signoff run` on both configurations; the core configuration ended SIGNOFF PASS). The core is drawn and extracted, so every whole-circuit figure is from the extracted core within the transistor circuit; block benches (gm_block, bias_loop, lo_buffer_block, lo_loop, stack_headroom) run on schematics. The core's area is 20,663 um² (94.9 um by 217.6 um).
+The figures below come from the clean-clone `.ci/run` of commit 7a81fec on 2026-12-23 (`signoff run` on both configurations; the core configuration ended SIGNOFF PASS, the models configuration SIGNOFF OPEN). The core is drawn and extracted, and the models configuration simulates the extracted core within the transistor circuit, so its whole-circuit gains equal those of the core configuration within 0.003 dB, although its report labels them schematic. Block benches (gm_block, bias_loop, lo_buffer_block, lo_loop, stack_headroom) run on schematics. The core's area is 20,663 um² (94.9 um by 217.6 um).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|
-| gain, conversion gain at 25 MHz IF (extracted core) | at least 8 dB | 9.68 | 12.77 | 10.69 | 8.47 | yes |
-| function, gain after wake-up (extracted core) | at least 8 dB | 9.68 | | 10.69 | 8.47 | yes at the corners read |
-| wakeup (extracted core) | at most 150 ns | 31.4 | | 33.0 | 20.0 | yes at the corners read |
-| monitor, predicted less transistor gain | at most 1.5 dB | 0.00 | 3.56 | 1.85 | 1.88 | no (listed) |
-| monitor_mismatch, 10 samples at tt | at most 1.5 dB | 3.02 (worst) | | | | no (listed) |
-| if_cm, running IF common mode less 0.6 V (project row) | within 30 mV | -5.2 | -28.2 | -5.1 | 13.5 | yes |
-| cmfb_stability, phase margin | at least 45 deg | 47.9 | 47.9 | 49.7 | 48.0 | yes |
-| gain_stretch (stretch) | at least 10 dB | 9.68 | | | | no |
+| gain, conversion gain at 25 MHz IF (extracted core) | at least 8 dB | 9.84 | 11.42 | 10.44 | 10.00 | yes |
+| function, gain after wake-up (extracted core) | at least 8 dB | 9.84 | 11.42 | 10.44 | 10.00 | yes |
+| wakeup (extracted core) | at most 150 ns | 31.6 | 41.6 | 33.4 | 20.0 | yes |
+| powerdown, at 1.32 V, 85 C, ff | at most 2 uA | | | | 0.79 | yes |
+| power (extracted core) | at most 12.5 mW | 7.53 | | | | yes |
+| monitor, predicted less transistor gain | at most 1.5 dB | 0.00 | 2.29 | 1.51 | 0.67 | no (listed) |
+| monitor_mismatch, 10 samples at tt | at most 1.5 dB | 1.26 (worst) | | | | yes |
+| if_cm, running IF common mode less 0.6 V (project row) | within 30 mV | -13.0 | -27.2 | -12.9 | 20.9 | yes |
+| cmfb_stability, phase margin | at least 45 deg | 47.8 | 47.9 | 49.7 | 47.9 | yes |
+| gm_hold, transconductor gm a side (schematic) | at least 8.03 mS | 9.18 | 8.32 | 8.23 | 10.36 | yes |
+| stack_headroom, sink and buffer at the LO peak (schematic) | at least 0 mV | 68.6 | 47.7 | 24.9 | 39.9 | yes |
+| bias_loop_stability, worst loop (schematic) | at least 45 deg | 62.6 | 64.2 | 70.2 | 62.4 | yes |
+| bias_startup (schematic) | at most 150 ns | 8.4 | 9.3 | 8.8 | 8.8 | yes |
+| gain_stretch (stretch) | at least 10 dB | 9.84 | | | | no |
 
-The function and wakeup figures at ss_cold were not yet written when this table was made; `signoff run` holds every row at every corner. The transconductor's gm a side (gm_block, schematic, commit d1fd8de) is 9.02, 9.72, 8.47 and 8.70 mS at tt, ss_cold, ss_hot and ff_hot. The sink and buffer headroom at the LO peak (stack_headroom, schematic, commit d36a597) is 69.9, 46.5, 31.9 and 39.4 mV at the four corners.
+The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit 0d893c4) gives a worst error of 1.28 dB and a gain spread of 0.66 dB at one sigma. The crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed.
 
 The supply current at tt (current_budget, schematic blocks, commit 7a81fec) is 1.83 mA for the transconductor, 1.24 mA for the switching stack, 0.09 mA for the common-mode loop, 0.07 mA for the stack bias, 2.40 mA for both LO buffers and 0.54 mA for the bias, 6.17 mA or 7.40 mW in all (monitor off), inside the 12.5 mW limit.
 
-That run took 24 min 42 s of wall time and 162 CPU-minutes on 8 cores. Its models configuration ended SIGNOFF FAIL only on monitor_mismatch (worst sample 3.02 dB), which was then added to `signoff/pending`; every other failing item was already listed. Every row that is missed or not built stands in `signoff/pending` with its reason.
+That run took 39 min 0 s of wall time and 252 CPU-minutes on 8 cores, above the 30-minute aim (listed). It exited 0; every failing item of the models configuration stands in `signoff/pending` with its reason.
 
 ## Getting started
 
