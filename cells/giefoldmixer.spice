@@ -10,7 +10,7 @@ xpdrs TRSTN VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.
 * test-word supply header, off while TRSTN is low
 xtrinv trstb TRSTN VDD VSS sg13g2_inv_1
 xheader VDDT trstb VDD VDD sg13_lv_pmos w=40u l=0.26u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u $ on-resistance of 20u/0.13u, a third of its leakage at ff_hot
-xvddtclamp VDDT trstb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds VDDT at VSS while TRSTN is low, so the test word and the gate inputs below never float; discharges the 0.15 pF in about a nanosecond
+xvddtclamp VDDT trstb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds VDDT at VSS while TRSTN is low, so the test word and the gate inputs below never float
 xcvddt VDDT VSS cap_cmim w=10u l=10u $ 0.15 pF local decoupling of the switched supply
 
 * test-word reset, released only after VDDT is up
@@ -26,7 +26,7 @@ xvtie vhi VDD VSS sg13g2_tiehi
 xtlegate tle_gated TLE TRSTN VDD VSS sg13g2_and2_1
 xvalid valid valid_n tle_gated vhi TRSTN VDD VSS sg13g2_dfrbp_1
 
-* gate the test-word bits, which sit at VSS while VDDT is off and are unknown until the first load strobe
+* gate the test-word bits until the first load strobe after TRSTN rises
 xg0 g_mon_en w_mon_en valid VDD VSS sg13g2_and2_1
 xg1 g_gm_on w_gm_on valid VDD VSS sg13g2_and2_1
 xg2 g_sw_on w_sw_on valid VDD VSS sg13g2_and2_1

@@ -44,12 +44,13 @@ proc finish_bench {channel bench corner} {
             lappend rows "$row: $text"
         }
     }
-    if {$failed} {
-        set status "failed: [lindex [split [string trim "$output\n$message"] \n] end]"
+    # A missed row makes signoff sim exit with an error, so look for it first
+    if {$figures ne "" && [lsearch -glob $rows "*missed*"] >= 0} {
+        set status "row missed"
+    } elseif {$failed} {
+        set status "failed: [lindex [split [string trim $output] \n] end] ($message)"
     } elseif {$figures eq ""} {
         set status "failed: no figure line"
-    } elseif {[lsearch -glob $rows "*missed*"] >= 0} {
-        set status "row missed"
     } else {
         set status ran
     }
