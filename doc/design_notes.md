@@ -36,6 +36,8 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The wakeup bench took 8.2 CPU-minutes at tt**, above the aim of about 5 for a whole-circuit run, because it held a 200 ns reference run and a 370 ns wake run (whole `signoff run` of commit 1f1da76; 6.9 minutes at commit 46a5ccb, once the core blocks had lost their wire loads). A 20 ps step limit in place of 10 ps made the run slower (7.7 minutes, same figures), because the step is set by the truncation error at the LO edges. The reference run settles within 30 ns of its start (peaks of 0.05004 V at 30 ns against 0.05008 V at the end), so it now lasts 120 ns, and the post script refuses a reference under 120 ns. The wake run starts EN at 10 ns and ends at 260 ns. Its settled gain is taken over the last three IF periods after a moving average over one LO period, with the RF over the whole RF periods of the same span, because a window of whole IF and LO periods needs 200 ns. On the data of the old run the two windows agree within 0.002 dB (11.0592 against 11.0578 dB). `signoff sim ... wakeup --corner tt`: before (46a5ccb) 6.9 CPU-minutes, 11.059 dB, 53.34 ns; after (4514fa9, with the coupled transformer halves) 4.8 CPU-minutes, 11.053 dB, 53.25 ns.
 
+**CI grew to 39 minutes after the bias change.** The clean-clone `.ci/run` of commit 7a81fec took 39 min of wall time and 252 CPU-minutes, against 24 min 42 s and 162 CPU-minutes for commit 8d93a85. A monitor run at tt took 7.7 CPU-minutes against about 5 before, and the monitor runs 14 times in CI (four corners and ten samples). The cause is not isolated yet, so this stays listed.
+
 **d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
 
 ## Test word
