@@ -9,13 +9,13 @@
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd)
-tran 5p 300n 0 10p
+tran 5p 200n 0 15p
 let supply_mw = -v(vdd)*i(vdd)*1000
-meas tran power_mw avg supply_mw from=100n to=300n
+meas tran power_mw avg supply_mw from=80n to=200n
 
 * running IF common mode against its 0.6 V target
 let if_cm = (v(ifp) + v(ifn))/2
-meas tran if_cm_v avg if_cm from=100n to=300n
+meas tran if_cm_v avg if_cm from=80n to=200n
 let if_cm_offset_mv = 1000*(if_cm_v - 0.6)
 echo "if_cm_offset_mv = $&if_cm_offset_mv"
 

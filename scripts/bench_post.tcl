@@ -6,16 +6,17 @@ set if_freq 25e6
 set rf_freq 2.465e9
 
 set reference_min 120e-9
+set conversion_min 200e-9
 set wake_en 10e-9
 set settled_span 120e-9
 
-# Gain over a window of whole IF and RF periods
-proc window_gain {data from to} {
+# Refuse a run from the operating point that is too short to have settled
+proc run_span {data least} {
     set times [lindex [dict get $data columns] 0]
-    set if_amp [measure::amplitude $times [measure::column $data if_diff] $::if_freq $from $to]
-    set rf_amp [measure::amplitude $times [measure::column $data rf_diff] $::rf_freq $from $to]
-    puts [format "window %.4g..%.4g s: IF %.6g V, RF %.6g V" $from $to $if_amp $rf_amp]
-    return [list [expr {20.0 * log10($if_amp / $rf_amp)}] $rf_amp]
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    if {$span < $least} {
+        error [format "run spans %.4g s, shorter than %.4g s" $span $least]
+    }
 }
 
 # Gain over the last three IF periods of a run
@@ -39,11 +40,8 @@ proc settled_gain {data} {
 # A run from the operating point still settles for some tens of ns, so a
 # shorter reference is refused rather than averaged.
 proc final_amplitude {data en} {
+    run_span $data $::reference_min
     set times [lindex [dict get $data columns] 0]
-    set span [expr {[lindex $times end] - [lindex $times 0]}]
-    if {$span < $::reference_min} {
-        error [format "reference run spans %.4g s, shorter than %.4g s" $span $::reference_min]
-    }
     lassign [measure::smooth $times [measure::column $data if_diff] $::lo_period] times values
     set peaks [measure::envelope $times $values $en $::if_freq]
     set start [expr {[lindex $times end] - 80e-9}]
@@ -77,7 +75,8 @@ proc logged {path name} {
 
 proc conversion {folder} {
     set data [measure::read_data [file join $folder conversion.dat]]
-    measure::figure gain_db [lindex [window_gain $data 100e-9 300e-9] 0]
+    run_span $data $::conversion_min
+    measure::figure gain_db [settled_gain $data]
 }
 
 proc wakeup {folder} {

@@ -60,8 +60,8 @@ proc main {} {
     # Run the gain of the same sample, test word idle
     set control [join {
         .control
-        "save v(ifp) v(ifn) v(rfp) v(rfn)"
-        "tran 5p 300n 0 10p"
+        "save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.lo_p) v(xdut.lo_m)"
+        "tran 5p 200n 0 15p"
         "set wr_singlescale"
         "set wr_vecnames"
         "let if_diff = v(ifp) - v(ifn)"
@@ -70,23 +70,36 @@ proc main {} {
         "let if_cm = (v(ifp) + v(ifn))/2"
         "let if_cm_v = -99"
         "let if_offset_v = -99"
-        "meas tran if_cm_v avg if_cm from=100n to=300n"
-        "meas tran if_offset_v avg if_diff from=100n to=300n"
+        "meas tran if_cm_v avg if_cm from=80n to=200n"
+        "meas tran if_offset_v avg if_diff from=80n to=200n"
         "let if_cm_offset_mv = 1000*(if_cm_v - 0.6)"
         "let if_offset_mv = 1000*if_offset_v"
         "echo \"if_cm_offset_mv = $&if_cm_offset_mv\""
         "echo \"if_offset_mv = $&if_offset_mv\""
+        "let vmid_keep = v(vdd)[0]/2"
+        "linearize v(xdut.lo_p) v(xdut.lo_m)"
+        "let vmid = tran1.vmid_keep"
+        "let n1 = length(time) - 1"
+        "let window = (time[1,$&n1] gt 80n)*(time[1,$&n1] le 200n)"
+        "let high_p = v(xdut.lo_p) gt vmid"
+        "let high_m = v(xdut.lo_m) gt vmid"
+        "let same_all = high_p*high_m + (1 - high_p)*(1 - high_m)"
+        "let lo_phase_error_deg = 180*mean(same_all[1,$&n1]*window)/mean(window)"
+        "let lo_duty_pct = 100*mean(high_p[1,$&n1]*window)/mean(window)"
+        "echo \"lo_phase_error_deg = $&lo_phase_error_deg\""
+        "echo \"lo_duty_pct = $&lo_duty_pct\""
         .endc
     } \n]
     write_deck [file join $folder gain.sp] "monitor gain run at $corner" \
         [file join $::root rtl ctrl_idle.spice] conversion_stimulus.spice $control
     run_deck $folder gain
     set data [measure::read_data [file join $folder monitor_gain.dat]]
-    set gain [lindex [window_gain $data 100e-9 300e-9] 0]
+    run_span $data $::conversion_min
+    set gain [settled_gain $data]
     measure::figure gain_db $gain
 
-    # Pass on the running IF common mode and the differential IF offset, whole IF periods
-    foreach name {if_cm_offset_mv if_offset_mv} {
+    # Pass on the running IF common mode, the differential IF offset and the LO phases
+    foreach name {if_cm_offset_mv if_offset_mv lo_phase_error_deg lo_duty_pct} {
         set value [logged [file join $folder gain.log] $name]
         if {abs($value) > 1e4} {
             error "$name reads $value, so its measure found no value"

@@ -38,7 +38,7 @@ proc post {bench folder} {
 set if_amp 0.05
 set gain_expected [expr {20.0 * log10($if_amp / $rf_amp)}]
 set steady [list tau [list expr $if_amp]]
-lassign [mixer_wave 300e-9 -1.0 $steady] conv_t conv_if conv_rf
+lassign [mixer_wave 200e-9 -1.0 $steady] conv_t conv_if conv_rf
 
 test "conversion gain picks the columns by name" {
     set folder [file join $::scratch swapped]
@@ -75,15 +75,26 @@ test "conversion data cut inside a number fails" {
     check {[string match "*cut short*" $output]} $output
 }
 
+test "a conversion run cut to 150 ns fails" {
+    set folder [file join $::scratch short_conversion]
+    file mkdir $folder
+    lassign [mixer_wave 150e-9 -1.0 $::steady] short_t short_if short_rf
+    write_wave [file join $folder conversion.dat] {time if_diff rf_diff} $short_t $short_if $short_rf
+    lassign [post conversion $folder] code output
+    check {$code != 0} $output
+    check {[string match "*shorter than*" $output]} $output
+    check {![regexp -line {^gain_db = } $output]} $output
+}
+
 # Rise linearly from 10 ns after EN to the final amplitude 60 ns later
 set rise [list tau [list expr "min(1.0, max(0.0, (\$tau - 10e-9) / 60e-9)) * $if_amp"]]
 
-# Write a wake case: a steady reference of the given length and a 260 ns rising wake run
+# Write a wake case: a steady reference of the given length and a 200 ns rising wake run
 proc write_wake_case {folder reference_length} {
     file mkdir $folder
     lassign [mixer_wave $reference_length -1.0 $::steady] ref_t ref_if ref_rf
     write_wave [file join $folder wakeup_reference.dat] {time if_diff rf_diff} $ref_t $ref_if $ref_rf
-    lassign [mixer_wave 260e-9 10e-9 $::rise] wake_t wake_if wake_rf
+    lassign [mixer_wave 200e-9 10e-9 $::rise] wake_t wake_if wake_rf
     write_wave [file join $folder wakeup.dat] {time if_diff rf_diff} $wake_t $wake_if $wake_rf
 }
 

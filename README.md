@@ -97,7 +97,7 @@ Two commands cover normal use. `make conversion CORNER=ss_hot` runs one bench at
 
 A bench run leaves its deck, log and data in `build/signoff/giefoldmixer.sim.BENCH/spec/BENCH/CORNER/`, and `signoff run signoff/NAME.toml` leaves `build/signoff/NAME/report.json` with `spec/table.md` and `spec/values.csv`. The layout is drawn into `build/gds/mixer_core.gds` by `make layout`, and `doc/mixer_core_layout.png` by `make layout-png`.
 
-The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over 100 to 300 ns of a run from the operating point. It is taken without trim.
+The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over the last 120 ns of a 200 ns run from the operating point. The IF is first averaged over one LO period, so that the LO feed-through drops out, and its 25 MHz amplitude is then fitted over three whole IF periods, with the RF fitted over the whole RF periods of the same span. It is taken without trim.
 
 ## Using the project
 
