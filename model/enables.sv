@@ -1,0 +1,41 @@
+// Always-on block enables
+`timescale 1ns/1ps
+
+module enables (
+    input  logic       en,
+    input  logic       trstn,
+    input  logic       tle,
+    input  logic [7:0] word,
+    output logic       gm_run,
+    output logic       sw_run,
+    output logic       lo_run,
+    output logic       hold_a,
+    output logic       hold_b,
+    output logic       mon_run,
+    output logic       bias_run
+);
+
+  logic valid;
+  logic mon_en, gm_on, sw_on, lo_on, gm_off, sw_off, lo_hold, lo_phase;
+
+  // Record the first load strobe after TRSTN rises
+  always_ff @(posedge tle or negedge trstn) begin
+    if (!trstn)
+      valid <= 1'b0;
+    else
+      valid <= 1'b1;
+  end
+
+  // Gate the word until then
+  assign {lo_phase, lo_hold, sw_off, gm_off, lo_on, sw_on, gm_on, mon_en} = valid ? word : 8'h00;
+
+  // Block enables
+  assign gm_run   = (en | gm_on) & ~gm_off;
+  assign sw_run   = (en | sw_on) & ~sw_off;
+  assign lo_run   = (en | lo_on) & ~lo_hold;
+  assign hold_a   = lo_hold & ~lo_phase;
+  assign hold_b   = lo_hold & lo_phase;
+  assign mon_run  = mon_en;
+  assign bias_run = gm_run | sw_run | mon_run;
+
+endmodule
