@@ -11,7 +11,7 @@ BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block l
 CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop cmfb_step stack_headroom ctrl_gates conversion
 
 .PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
-	crossings corner-check $(BENCHES) powerdown
+	crossings corner-check $(BENCHES) powerdown logic flow
 
 ## help: list the targets (the default)
 help:
@@ -59,6 +59,14 @@ $(BENCHES): corner-check build
 ## powerdown: power-down current at ff_hot [10 s]
 powerdown: build
 	$(SIM) powerdown --corner ff_hot
+
+## logic: test-word logic bench and reset test around the model in Icarus, into build/logic [1 min]
+logic:
+	tclsh scripts/logic_bench.tcl
+
+## flow: test word through the OpenROAD flow, route and slack at slow and fast, into build/flow [1.5 CPU-min]
+flow:
+	tclsh scripts/flow_ctrl.tcl
 
 ## monitor-fit: run the monitor at tt and rewrite signoff/monitor_fit.tcl [8 min]
 monitor-fit: build

@@ -37,7 +37,7 @@ test "every locked corner is accepted" {
 test "help lists the benches" {
     lassign [make_in] code output
     check {$code == 0} $output
-    foreach name {conversion wakeup check crossings monitor-samples} {
+    foreach name {conversion wakeup check crossings monitor-samples logic flow} {
         check {[string match "*$name*" $output]} "no $name in: $output"
     }
 }
