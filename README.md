@@ -89,6 +89,37 @@ The supply current at tt (current_budget, schematic blocks, commit 7a81fec) is 1
 
 That run took 39 min 0 s of wall time and 252 CPU-minutes on 8 cores, above the 30-minute aim (listed). It exited 0; every failing item of the models configuration stands in `signoff/pending` with its reason.
 
+## Test-word logic and its flow
+
+The test word is checked in Icarus around the real-number model. `model/giefoldmixer_model.sv` instantiates ctrl (`rtl/ctrl.sv`, reset by TRSTN), the always-on enables of the top netlist (`model/enables.sv`) and the signal path (`model/mixer_signal.sv`), and passes its parameters down to the signal path.
+
+`make logic` (the command bench `logic`) compiles two testbenches with `iverilog -g2012` and runs them. `tb/logic_tb.sv` drives the model's pins as a tester would. It raises TRSTN, sets EN, shifts each word in on TDI at a 100 ns TCK and loads it with TLE, while RF at 2.441 GHz (-30 dBm from 100 ohm) and the LO at 2.44 GHz run. After each of 31 states it checks every enable and the model's outputs. The states cover the monitor on and off, each block forced on against EN low and forced off against EN high and against its own on bit, the LO hold in both phases with and without EN, a word ignored until the first TLE after TRSTN rises, a TLE while TRSTN is low, and a word that powers up at a value of its own. The bench prints `failures`, the number of failed checks out of 340.
+
+| check | passes when |
+|---|---|
+| enables | each of gm_run, sw_run, lo_run, hold_a, hold_b, mon_run and bias_run equals its expected level |
+| IF off | IFP and IFN below 1 nV with sw_run low |
+| IF common mode | within 30 mV of 0.6 V with sw_run high |
+| IF present | 1 MHz amplitude of the differential IF at least a quarter of the RF amplitude, over one IF period |
+| no IF | differential IF below 1 uV with gm_run low, or with the LO stopped and not held |
+| LO held | 1 MHz amplitude below 1% of the RF amplitude, and the differential IF correlated with the RF (passed through the IF pole) by at least +0.5 in state A and at most -0.5 in state B |
+| MON | within 1% of monitor_v with mon_run high, below 1 nV otherwise |
+| samples | the window holds samples and no output is NaN |
+
+`tb/reset_tb.sv` starts with every pin unknown, then lets the test pins fall to their pull-downs with TRSTN low. It inspects ctrl's word, the seven enables and the model's outputs in seven states (TRSTN low with EN low and high, TRSTN high before and after a shift, after the first TLE, TRSTN low again with EN high and low) and watches the model's outputs for NaN throughout. It prints `reset_unknowns`, the number of those 18 outputs found unknown or NaN.
+
+`make flow` (the command bench `flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on `rtl/ctrl.sv` for ihp-sg13g2 in `build/flow`, with a configuration that the script writes there. The constraints in `rtl/ctrl.sdc` give TCK a 100 ns period, make TLE a second clock that strobes half a period after TCK rises, and derate every cell and net by 5% early and late. The flow repairs at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a hold margin of 0.1 ns. The script prints the detailed router's violations and the worst of setup and hold slack at each corner, read after the final extraction.
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| slack_slow_ns (hold; setup 28.64) | 0.936 |
+| slack_fast_ns (hold; setup 29.18) | 0.1007 |
+| cells, of which flip-flops | 65, 16 |
+| die | 123.5 um by 123.5 um, set by the stock power grid |
+
+These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at commit 5d50459, which took 67 s of wall time and 88 CPU-seconds. The logic bench ran on the same commit (`signoff sim ... logic`, 0 failures and 0 unknowns in 59 s) with a stand-in for `model/mixer_signal.sv`, which is not in the project yet, so its rows stay in `signoff/pending`.
+
 ## Getting started
 
 You need ngspice 45 with the XSPICE code models and Icarus support, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, make, KLayout's Python module with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine this project was built on. `.ci/run` installs make, Tcl and tcllib and checks the rest.
@@ -113,6 +144,8 @@ The conversion gain is the amplitude of the differential IF at 25 MHz over that 
 | `make monitor-fit` | runs the monitor bench at tt and rewrites `signoff/monitor_fit.tcl` |
 | `make monitor-samples` | runs 30 fixed-seed mismatch samples of the monitor at tt into `doc/monitor_samples.md` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (`benches/crossings.toml`) into `doc/crossings.md` |
+| `make logic` | runs the test-word logic bench and the reset test around the model in Icarus |
+| `make flow` | runs the test word through the OpenROAD flow and prints route violations and slack |
 | `make test` | runs the tests of the sizing routine, the measurements, the loop reports and the Makefile |
 | `make check` | builds, runs the tests, then `signoff run` on every configuration in `signoff/` |
 
@@ -120,4 +153,4 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The model, the test-word logic bench and its flow, the noise estimate and the datasheet are not built yet.
+The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The signal path of the model, the noise estimate and the datasheet are not built yet, and the logic bench waits for that signal path.
