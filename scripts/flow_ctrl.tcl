@@ -2,8 +2,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc fail {message} {
-    puts stderr "flow: $message"
-    exit 1
+    error $message
 }
 
 proc read_text {path} {
@@ -25,10 +24,27 @@ proc write_text {path text} {
 # Worst slack of one check at one corner, from the corner report
 proc corner_slack {text check corner} {
     set pattern "^corner_slack $check $corner (\\S+)\$"
-    if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+    if {![regexp -line $pattern $text -> value]} {
         fail "no $check slack for corner $corner in the corner report"
     }
+    if {![regexp {^-?[0-9]+(\.[0-9]*)?$} $value]} {
+        fail "$check slack '$value' for corner $corner is not a number"
+    }
+
+    # OpenSTA reports about 1e30 where no path is timed
+    if {abs($value) > 1e6} {
+        fail "no $check path is timed at corner $corner"
+    }
     return $value
+}
+
+# Worse of setup and hold at each corner
+proc worst_slacks {text} {
+    set slack {}
+    foreach corner {slow fast} {
+        dict set slack $corner [expr {min([corner_slack $text setup $corner], [corner_slack $text hold $corner])}]
+    }
+    return $slack
 }
 
 # Violations left by the detailed router, from its metrics
@@ -104,15 +120,17 @@ export POST_FINAL_REPORT_TCL = $work/corner_slack.tcl
     set logs [file join $work logs ihp-sg13g2 ctrl base]
     set reports [file join $work reports ihp-sg13g2 ctrl base]
     set violations [route_violations $logs $reports]
-    set text [read_text [file join $work corner_slack.rpt]]
-    foreach corner {slow fast} {
-        set worst [expr {min([corner_slack $text setup $corner], [corner_slack $text hold $corner])}]
-        set slack($corner) $worst
-    }
+    set slack [worst_slacks [read_text [file join $work corner_slack.rpt]]]
 
     puts "route_violations = $violations"
-    puts "slack_slow_ns = $slack(slow)"
-    puts "slack_fast_ns = $slack(fast)"
+    puts "slack_slow_ns = [dict get $slack slow]"
+    puts "slack_fast_ns = [dict get $slack fast]"
 }
 
-main $argv
+# Run unless sourced by the tests
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $::argv} message]} {
+        puts stderr "flow: $message"
+        exit 1
+    }
+}

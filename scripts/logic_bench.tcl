@@ -3,12 +3,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set sources {rtl/ctrl.sv model/enables.sv model/mixer_signal.sv model/giefoldmixer_model.sv}
 
 proc fail {message} {
-    puts stderr "logic: $message"
-    exit 1
+    error $message
 }
 
 # Compile one testbench with the model and run it, returning its log
 proc run_bench {work bench} {
+    file mkdir $work
     set image [file join $work $bench.vvp]
     set files {}
     foreach source [concat $::sources [list tb/$bench.sv]] {
@@ -83,4 +83,10 @@ proc main {argv} {
     puts "reset_unknowns = $unknowns"
 }
 
-main $argv
+# Run unless sourced by the tests
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $::argv} message]} {
+        puts stderr "logic: $message"
+        exit 1
+    }
+}
