@@ -64,7 +64,7 @@ powerdown: build
 logic:
 	tclsh scripts/logic_bench.tcl
 
-## flow: test word through the OpenROAD flow, route and slack at slow and fast, into build/flow [1.5 CPU-min]
+## flow: test word through the OpenROAD flow, route and slack at slow and fast, into build/flow [1 to 1.5 CPU-min]
 flow:
 	tclsh scripts/flow_ctrl.tcl
 

@@ -56,18 +56,22 @@ proc main {argv} {
     }
     file mkdir $work
 
-    # Self-checking bench around the model
-    set text [run_bench $work logic_tb]
-    set checks [bench_figure $text checks logic_tb]
-    set failures [bench_figure $text failures logic_tb]
-    if {$checks == 0} {
-        fail "logic_tb ran no checks"
-    }
-    puts "logic: logic_tb ran $checks checks, $failures failed"
-    foreach line [split $text \n] {
-        if {[string match "FAIL *" $line]} {
-            puts "logic: $line"
+    # Self-checking bench around the model, and the defaults that the top passes down
+    set failures 0
+    foreach bench {defaults_tb logic_tb} {
+        set text [run_bench $work $bench]
+        set checks [bench_figure $text checks $bench]
+        set failed [bench_figure $text failures $bench]
+        if {$checks == 0} {
+            fail "$bench ran no checks"
         }
+        puts "logic: $bench ran $checks checks, $failed failed"
+        foreach line [split $text \n] {
+            if {[string match "FAIL *" $line]} {
+                puts "logic: $line"
+            }
+        }
+        incr failures $failed
     }
 
     # Reset test

@@ -93,7 +93,7 @@ That run took 39 min 0 s of wall time and 252 CPU-minutes on 8 cores, above the 
 
 The test word is checked in Icarus around the real-number model. `model/giefoldmixer_model.sv` instantiates ctrl (`rtl/ctrl.sv`, reset by TRSTN), the always-on enables of the top netlist (`model/enables.sv`) and the signal path (`model/mixer_signal.sv`), and passes its parameters down to the signal path.
 
-`make logic` (the command bench `logic`) compiles two testbenches with `iverilog -g2012` and runs them. `tb/logic_tb.sv` drives the model's pins as a tester would. It raises TRSTN, sets EN, shifts each word in on TDI at a 100 ns TCK and loads it with TLE, while RF at 2.441 GHz (-30 dBm from 100 ohm) and the LO at 2.44 GHz run. After each of 31 states it checks every enable and the model's outputs. The states cover the monitor on and off, each block forced on against EN low and forced off against EN high and against its own on bit, the LO hold in both phases with and without EN, a word ignored until the first TLE after TRSTN rises, a TLE while TRSTN is low, and a word that powers up at a value of its own. The bench prints `failures`, the number of failed checks out of 340.
+`make logic` (the command bench `logic`) compiles three testbenches with `iverilog -g2012` and runs them. `tb/defaults_tb.sv` checks that each parameter default of the top equals that of the signal path, so that the top passes down nothing but the signal path's own figures unless it is told otherwise. `tb/logic_tb.sv` drives the model's pins as a tester would. It raises TRSTN, sets EN, shifts each word in on TDI at a 100 ns TCK and loads it with TLE, while RF at 2.441 GHz (-30 dBm from 100 ohm) and the LO at 2.44 GHz run. After each of 31 states it checks every enable and the model's outputs. The states cover the monitor on and off, each block forced on against EN low and forced off against EN high and against its own on bit, the LO hold in both phases with and without EN, a word ignored until the first TLE after TRSTN rises, a TLE while TRSTN is low, and a word that powers up at a value of its own. The bench prints `failures`, the number of failed checks of both testbenches (340 and 11).
 
 | check | passes when |
 |---|---|
@@ -118,7 +118,7 @@ The test word is checked in Icarus around the real-number model. `model/giefoldm
 | cells, of which flip-flops | 65, 16 |
 | die | 123.5 um by 123.5 um, set by the stock power grid |
 
-These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at commit 5d50459, which took 67 s of wall time and 88 CPU-seconds. The logic bench ran on the same commit (`signoff sim ... logic`, 0 failures and 0 unknowns in 59 s) with a stand-in for `model/mixer_signal.sv`, which is not in the project yet, so its rows stay in `signoff/pending`.
+These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at commit 9589f66, which took 44 s of wall time and 60 CPU-seconds (67 s and 88 CPU-seconds in a run at commit 5d50459). The logic bench ran on the same commit (`signoff sim ... logic`, 0 failures and 0 unknowns in 47 s) with a stand-in for `model/mixer_signal.sv`, which is not in the project yet, so its rows stay in `signoff/pending`.
 
 ## Getting started
 
