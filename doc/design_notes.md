@@ -36,7 +36,9 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The wakeup bench took 8.2 CPU-minutes at tt**, above the aim of about 5 for a whole-circuit run, because it held a 200 ns reference run and a 370 ns wake run (whole `signoff run` of commit 1f1da76; 6.9 minutes at commit 46a5ccb, once the core blocks had lost their wire loads). A 20 ps step limit in place of 10 ps made the run slower (7.7 minutes, same figures), because the step is set by the truncation error at the LO edges. The reference run settles within 30 ns of its start (peaks of 0.05004 V at 30 ns against 0.05008 V at the end), so it now lasts 120 ns, and the post script refuses a reference under 120 ns. The wake run starts EN at 10 ns and ends at 260 ns. Its settled gain is taken over the last three IF periods after a moving average over one LO period, with the RF over the whole RF periods of the same span, because a window of whole IF and LO periods needs 200 ns. On the data of the old run the two windows agree within 0.002 dB (11.0592 against 11.0578 dB). `signoff sim ... wakeup --corner tt`: before (46a5ccb) 6.9 CPU-minutes, 11.059 dB, 53.34 ns; after (4514fa9, with the coupled transformer halves) 4.8 CPU-minutes, 11.053 dB, 53.25 ns.
 
-**CI grew to 39 minutes after the bias change.** The clean-clone `.ci/run` of commit 7a81fec took 39 min of wall time and 252 CPU-minutes, against 24 min 42 s and 162 CPU-minutes for commit 8d93a85. A monitor run at tt took 7.7 CPU-minutes against about 5 before, and the monitor runs 14 times in CI (four corners and ten samples). The cause is not isolated yet, so this stays listed.
+**CI grew to 39 minutes after the bias change.** The clean-clone `.ci/run` of commit 7a81fec took 39 min of wall time and 252 CPU-minutes, against 24 min 42 s and 162 CPU-minutes for commit 8d93a85. A monitor run at tt took 7.7 CPU-minutes against about 5 before. The bias change is not the cause: 40 ns conversion runs with the bias of 8d93a85 and of ea50969 in the same netlist took the same Newton iterations (17,137 and 17,158) and the same device load time (50 and 47 s). With `rusage`, a 300 ns conversion run at tt spent 353 of its 394 s in device evaluation, 2.8 ms for each of 127,000 iterations (3.8 for each time point). The whole circuit holds 552 MOS instances. The extracted core alone holds 183, because the extraction gives each finger a device of its own where the schematic holds 40, and the kit cells of the test word and the enable logic hold about 180 that sit static through the run. So a run costs what its time points cost, and the runs were shortened instead.
+
+**Shorter whole-circuit runs.** The conversion run and the monitor's gain run now last 200 ns and take the gain by the settled-gain method of the wakeup bench (IF averaged over one LO period, then three whole IF periods at the end of the run). On the data of a 300 ns run at tt this reads 9.8363 dB over 80 to 200 ns against 9.8389 dB over 100 to 300 ns, and 9.8371 dB even over 40 to 160 ns, so the circuit has settled well before 80 ns. The step limit went from 10 to 15 ps: a 300 ns run took 23,105 accepted and 4,243 rejected points against 31,540 and 2,225, and 304 s against 394 s, and moved the gain by +0.027 dB. A 20 ps limit was slower again (9,003 rejected points, 334 s) and moved the gain by +0.15 dB. The wake run ends at 200 ns, 190 ns after EN, which still leaves two IF periods of peaks after a wake-up at the 150 ns limit. Under the same load (two runs side by side), the wakeup deck at tt took 487.7 s before (120 ns and 260 ns at 10 ps, 158,100 iterations; 9.837 dB, 31.61 ns) and 352.3 s after (120 ns and 200 ns at 15 ps, 109,600 iterations; 9.861 dB, 31.46 ns). `signoff sim ... --corner tt` after the change: conversion 229 s (9.864 dB, before 365 s), monitor 262 s (before 374 s), with six to eight other simulations running beside them. Relaxing abstol to 1e-10 and vntol to 1e-5 saved only 6% of a 40 ns run, so the tolerances stay at their defaults.
 
 **d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
 
