@@ -118,7 +118,7 @@ The test word is checked in Icarus around the real-number model. `model/giefoldm
 | cells, of which flip-flops | 65, 16 |
 | die | 123.5 um by 123.5 um, set by the stock power grid |
 
-These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at commit 9589f66, which took 44 s of wall time and 60 CPU-seconds (67 s and 88 CPU-seconds in a run at commit 5d50459). The logic bench ran at commit 04ed365 (`signoff sim ... logic`, 0 failures and 0 unknowns in 59 s) with a stand-in for `model/mixer_signal.sv`, which is not in the project yet, so its rows stay in `signoff/pending`.
+These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at commit 9589f66, which took 44 s of wall time and 60 CPU-seconds (67 s and 88 CPU-seconds in a run at commit 5d50459). The logic bench with the model's signal path (`signoff sim ... logic`, after the merge of the model) gave 0 failures of 351 checks and 0 unknowns in 66 s.
 
 ## Getting started
 
