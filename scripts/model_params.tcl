@@ -22,6 +22,10 @@ namespace eval model_params {
     variable running_stop 26e-9
     variable running_from 12e-9
 
+    # drain current of the running run, about that of -30 dBm at the pins: 57.5 uA a side
+    variable inject_ohm 100e3
+    variable inject_v 5.75
+
     # parameters in the order of the model's parameter list
     variable names {gm_linear gm_cubic current_gain buffer_cubic buffer_clip_a switching_efficiency
         load_resistance if_pole_hz load_cubic if_swing_v monitor_v}
@@ -161,33 +165,43 @@ proc model_params::held_fundamentals {path} {
     return $result
 }
 
-# Gain at the IF with the LO running
+# Stack transimpedance with the LO running
+# The RF pins are quiet, and a bench current comes into the transconductor's
+# drains through 100 kohm, so the transconductor loads the tank as in the whole
+# circuit but does not convert. The gm of the model then meets a stack that it
+# was not fitted to, and the model's gain is a test of that split.
 proc model_params::running {folder} {
     variable rf_freq
     variable running_stop
-    set amplitude [model_fit::source_amplitude -30.0]
+    variable inject_ohm
+    variable inject_v
     set sources [join [list \
-        "* RF at -30 dBm from 100 ohm" \
-        [format "vrfp rfsp 0 dc 0 sin(0 %.9g %.9g)" [expr {$amplitude / 2}] $rf_freq] \
-        [format "vrfn rfsn 0 dc 0 sin(0 %.9g %.9g)" [expr {-$amplitude / 2}] $rf_freq]] \n]
+        "* RF pins terminated and quiet" \
+        "vrfp rfsp 0 dc 0" \
+        "vrfn rfsn 0 dc 0" \
+        "* drain current in antiphase, centred on VDD so that no DC flows" \
+        [format "vinjp injp 0 dc {vdd} sin({vdd} %.9g %.9g)" $inject_v $rf_freq] \
+        [format "vinjn injn 0 dc {vdd} sin({vdd} %.9g %.9g)" [expr {-$inject_v}] $rf_freq] \
+        [format "rinjp injp dp %.9g" $inject_ohm] \
+        [format "rinjn injn dn %.9g" $inject_ohm]] \n]
     set control [join [list \
         .control \
         "set num_threads=1" \
-        "save v(ifp) v(ifn) v(rfp) v(rfn)" \
+        "save v(ifp) v(ifn) v(injp) v(injn) v(dp) v(dn)" \
         [format "tran 5p %.6g 0 10p" $running_stop] \
         "let if_diff = v(ifp) - v(ifn)" \
-        "let rf_diff = v(rfp) - v(rfn)" \
+        [format "let drain_side = ((v(injp) - v(dp)) - (v(injn) - v(dn)))/(2*%.9g)" $inject_ohm] \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata running.dat if_diff rf_diff" \
+        "wrdata running.dat if_diff drain_side" \
         .endc] \n]
-    write_deck [file join $folder running.sp] "model running LO, IF gain" running $sources $control
+    write_deck [file join $folder running.sp] "model running LO, stack transimpedance" running $sources $control
     run $folder running
-    return [running_gain [file join $folder running.dat]]
+    return [stack_transimpedance [file join $folder running.dat]]
 }
 
-# IF over RF amplitude of the running run, the IF averaged over one LO period first
-proc model_params::running_gain {path} {
+# Differential IF over the drain current a side, the IF averaged over one LO period first
+proc model_params::stack_transimpedance {path} {
     variable rf_freq
     variable if_freq
     variable lo_period
@@ -198,9 +212,9 @@ proc model_params::running_gain {path} {
     lassign [measure::smooth $times [measure::column $data if_diff] $lo_period] if_times if_values
     set to [expr {min($to, [lindex $if_times end])}]
     set if_amp [model_fit::sine_amplitude $if_times $if_values $if_freq $running_from $to]
-    set rf_amp [model_fit::sine_amplitude $times [measure::column $data rf_diff] $rf_freq $running_from $to]
-    puts [format "running window %.4g..%.4g s: IF %.6g V, RF %.6g V" $running_from $to $if_amp $rf_amp]
-    return [expr {$if_amp / $rf_amp}]
+    set drain_amp [model_fit::sine_amplitude $times [measure::column $data drain_side] $rf_freq $running_from $to]
+    puts [format "running window %.4g..%.4g s: IF %.6g V, drain %.6g A a side" $running_from $to $if_amp $drain_amp]
+    return [expr {$if_amp / $drain_amp}]
 }
 
 # IF port sweep as single-sided current and voltage
@@ -212,7 +226,7 @@ proc model_params::load_sweep {path} {
 }
 
 # Fit every parameter from the block runs
-proc model_params::fit {small held_result running_gain sweep} {
+proc model_params::fit {small held_result stack_z sweep} {
     variable if_freq
     variable load_fit_v
     set gm [expr {[dict get $small gm_ms] * 1e-3}]
@@ -240,7 +254,7 @@ proc model_params::fit {small held_result running_gain sweep} {
         current_gain $current_gain \
         buffer_cubic $buffer_cubic \
         buffer_clip_a [expr {[dict get $small buffer_side_ma] * 1e-3}] \
-        switching_efficiency [model_fit::efficiency $running_gain $gm $current_gain \
+        switching_efficiency [model_fit::efficiency [expr {$stack_z * $gm / 2.0}] $gm $current_gain \
             [dict get $pole load_resistance] [dict get $pole if_pole_hz] $if_freq] \
         load_resistance [dict get $pole load_resistance] \
         if_pole_hz [dict get $pole if_pole_hz] \
@@ -248,7 +262,7 @@ proc model_params::fit {small held_result running_gain sweep} {
         if_swing_v [dict get $load if_swing_v] \
         monitor_v [dict get $small monitor_open_v]]
     return [dict create params $params input_transfer [dict get $small input_transfer] \
-        running_gain_db [expr {20.0 * log10($running_gain)}] \
+        stack_transimpedance_ohm $stack_z \
         sweep_resistance [dict get $load resistance]]
 }
 
@@ -256,9 +270,9 @@ proc model_params::fit {small held_result running_gain sweep} {
 proc model_params::extract {folder} {
     set small [small_signal $folder]
     set held_result [held $folder]
-    set running_gain [running $folder]
+    set stack_z [running $folder]
     set sweep [load_sweep [file join $folder load_sweep.dat]]
-    return [fit $small $held_result $running_gain $sweep]
+    return [fit $small $held_result $stack_z $sweep]
 }
 
 # Write the parameters as name and value lines
@@ -288,5 +302,5 @@ proc model_params::report {extraction} {
     measure::figure load_cubic_per_v2 [dict get $params load_cubic]
     measure::figure monitor_open_v [dict get $params monitor_v]
     measure::figure input_transfer [dict get $extraction input_transfer]
-    measure::figure running_gain_db [dict get $extraction running_gain_db]
+    measure::figure stack_transimpedance_ohm [dict get $extraction stack_transimpedance_ohm]
 }

@@ -69,20 +69,28 @@ test "held run fundamentals by column name, before and after the level step" {
     near [dict get $result large if_diff] 1.1e-2 1e-3
 }
 
-test "running gain over the settled window, IF averaged over the LO" {
+test "stack transimpedance over the settled window, IF averaged over the LO" {
     set path [file join $::scratch running.dat]
-    write_run $path 26e-9 {rf_diff if_diff} [list \
-        "expr {0.01396 * sin(2.0 * $::pi * 2.465e9 * \$t)}" \
+    write_run $path 26e-9 {drain_side if_diff} [list \
+        "expr {57.5e-6 * sin(2.0 * $::pi * 2.465e9 * \$t)}" \
         "expr {(\$t < 5e-9 ? 0.0 : 0.0433 * sin(2.0 * $::pi * 25e6 * \$t + 1.1)) + 0.01 * sin(2.0 * $::pi * 2.44e9 * \$t)}"]
-    near [model_params::running_gain $path] [expr {0.0433 / 0.01396}] 2e-3
+    near [model_params::stack_transimpedance $path] [expr {0.0433 / 57.5e-6}] 2e-3
 }
 
-test "running gain without an IF column fails" {
+test "stack transimpedance without an IF column fails" {
     set path [file join $::scratch running_no_if.dat]
-    write_run $path 26e-9 {rf_diff output} [list \
+    write_run $path 26e-9 {drain_side output} [list \
+        "expr {57.5e-6 * sin(2.0 * $::pi * 2.465e9 * \$t)}" \
+        "expr {0.0433 * sin(2.0 * $::pi * 25e6 * \$t)}"]
+    fails {model_params::stack_transimpedance $path} "*no column 'if_diff'*"
+}
+
+test "stack transimpedance without the drain current fails" {
+    set path [file join $::scratch running_no_drain.dat]
+    write_run $path 26e-9 {rf_diff if_diff} [list \
         "expr {0.01396 * sin(2.0 * $::pi * 2.465e9 * \$t)}" \
         "expr {0.0433 * sin(2.0 * $::pi * 25e6 * \$t)}"]
-    fails {model_params::running_gain $path} "*no column 'if_diff'*"
+    fails {model_params::stack_transimpedance $path} "*no column 'drain_side'*"
 }
 
 test "parameter fit from known block results" {
@@ -101,7 +109,7 @@ test "parameter fit from known block results" {
         set if_amp [expr {54.6 * $secondary * (1.0 - 0.75 * 3.1e4 * $secondary ** 2)}]
         dict set held_result $level [dict create rf_diff $rf secondary $secondary if_diff $if_amp]
     }
-    set running_gain [expr {2.0 / $::pi * 0.777 * $current_gain * $gm * 686.5 / sqrt(1.0 + (25.0 / 101.6) ** 2)}]
+    set stack_z [expr {2.0 * 2.0 / $::pi * 0.777 * $current_gain * 686.5 / sqrt(1.0 + (25.0 / 101.6) ** 2)}]
 
     set currents {}
     set voltages {}
@@ -110,7 +118,7 @@ test "parameter fit from known block results" {
         lappend currents $current
         lappend voltages [expr {0.3 * tanh(686.5 * $current / 0.3)}]
     }
-    set result [model_params::fit $small $held_result $running_gain [list $currents $voltages]]
+    set result [model_params::fit $small $held_result $stack_z [list $currents $voltages]]
     set params [dict get $result params]
     near [dict get $params gm_linear] $gm 1e-9
     near [dict get $params current_gain] $current_gain 1e-9
