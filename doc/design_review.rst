@@ -36,8 +36,10 @@ that will bring it, and the item stands in ``signoff/pending``.
      - serious
      - The sink carries 1.2 mA from a reference that does not fall at cold. The
        model carries the buffer clip and the IF swing limit.
-     - ``bias_block`` prints the sink reference at every corner. The model and
-       its two-tone run are not built yet (pending ``model``).
+     - ``bias_block`` prints the sink reference at every corner. The ``model``
+       bench prints the clip level, the swing limit, the IM3 slope and iip3 at
+       every corner, and ``make two-tone`` records a transistor two-tone run at
+       tt beside the model (doc/two_tone.md).
    * - R3
      - Wake-up parts of 60, 50 and 40 ns add up to 150 ns at typical and about
        175 ns at the slow corners, and a measurement at the last peak outside
@@ -66,8 +68,9 @@ that will bring it, and the item stands in ``signoff/pending``.
        and fails while the start-up branch carries over 1% of the core current,
        over an EN step, supply ramps of 100 ns and 100 us, a dip to 0.5 V and ten
        EN cycles.
-     - ``bias_start`` at every corner. The planted fault that removes the
-       start-up is not built yet (pending).
+     - ``bias_start`` at every corner, and the planted fault
+       ``bias_startup_removed``, which removes the start-up and must fail
+       ``bias_startup``.
    * - R6
      - At an operating point the self-biased LO buffers put the quad gates at
        mid-rail, so the stack current collapses and a loop margin read there is
@@ -113,7 +116,9 @@ that will bring it, and the item stands in ``signoff/pending``.
      - serious
      - The model must take small-signal third-order coefficients of the buffer
        with quad and of the IF load from block simulations at each corner.
-     - Not built yet: the model (pending ``model``).
+     - The ``model`` bench: the third-order terms come from a held-quad run at
+       two RF levels (buffer with quad) and a DC sweep of the IF port (load),
+       and iip3 is taken from the model with both terms at every corner.
    * - S3
      - TRSTN removes the test word's power, so its reset releases before VDDT is
        up and the register can power up with gm_off or sw_off set.
