@@ -7,11 +7,11 @@ CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^n
 SIM = signoff sim $(CONFIG)
 BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block \
 	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup gm_block bias_loop rf_common_mode \
-	lo_loop stack_headroom current_budget if_impedance
+	lo_loop stack_headroom current_budget if_impedance noise
 CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop cmfb_step stack_headroom ctrl_gates conversion
 
 .PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
-	crossings corner-check $(BENCHES) powerdown
+	crossings corner-check $(BENCHES) powerdown compression wakeup-plot
 
 ## help: list the targets (the default)
 help:
@@ -71,6 +71,14 @@ monitor-samples: build
 ## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [60 CPU-min, 30 min on 8 cores]
 crossings: build
 	tclsh scripts/crossings.tcl -out doc/crossings.md $(CROSSING_BENCHES)
+
+## compression: gain against RF level at tt into doc/gain_compression.png and .md (scripts/curves.tcl; needs gnuplot) [48 CPU-min, 25 min on 2 cores]
+compression: build
+	tclsh scripts/curves.tcl compression -out doc/gain_compression
+
+## wakeup-plot: wake-up envelope at tt into doc/wakeup.png and .md (scripts/curves.tcl; needs gnuplot) [9 CPU-min]
+wakeup-plot: build
+	tclsh scripts/curves.tcl wakeup -out doc/wakeup
 
 ## test: tests of the sizing routine and the measurements [10 s]
 test:

@@ -435,7 +435,7 @@ proc noise::main {folder} {
     measure::figure gain_held_db [expr {$gain_db - 20.0 * log10($pins_ratio)}]
 }
 
-if {[file normalize $::argv0] ne [file normalize [info script]]} {
+if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
     return
 }
 if {[catch {
