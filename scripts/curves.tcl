@@ -114,17 +114,17 @@ proc curves::compression {options} {
     set build [file join $curves::root build compression]
     file mkdir $build
 
-    # Run each level, two at a time
+    # Run each level, two at a time (the list holds a level and its channel for each run)
     set running {}
     set gains [dict create]
     set pending $levels
     while {[llength $pending] > 0 || [llength $running] > 0} {
-        while {[llength $running] < 2 && [llength $pending] > 0} {
+        while {[llength $running] < 4 && [llength $pending] > 0} {
             set level [lindex $pending 0]
             set pending [lrange $pending 1 end]
             set arf [format %.6g [rf_amplitude $level]]
             lappend running $level [start [list $config conversion --corner tt \
-                --at arf=$arf --out [file join $build $level]]]
+                --at arf=$arf --out [file join $build [string map {- m} dbm$level]]]]
         }
         set level [lindex $running 0]
         set output [finish [lindex $running 1]]
