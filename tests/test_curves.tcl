@@ -1,0 +1,38 @@
+# Datasheet curve tests
+
+source [file join $::root scripts curves.tcl]
+
+test "RF amplitude of a level into 100 ohm" {
+    near [curves::rf_amplitude -30] 14.142e-3 1e-4
+    near [curves::rf_amplitude -40] 4.4721e-3 1e-4
+    fails {curves::rf_amplitude minus} "*level expects a number*"
+}
+
+test "1 dB point is interpolated between the levels around it" {
+    set result [curves::one_db_point {-40 -30 -20 -10} {10.0 10.0 9.5 8.5}]
+    within [dict get $result point] -15.0 1e-9
+    within [dict get $result reference] 10.0 1e-9
+}
+
+test "1 dB point is taken from the gain at the lowest level, after expansion" {
+    set result [curves::one_db_point {-40 -30 -20 -10} {10.0 10.4 9.6 8.0}]
+    within [dict get $result point] -16.25 1e-9
+}
+
+test "a gain that never compresses fails" {
+    fails {curves::one_db_point {-40 -30 -20} {10.0 9.5 9.1}} "*never falls 1 dB below 10.000 dB up to -20 dBm*"
+}
+
+test "levels out of order fail" {
+    fails {curves::one_db_point {-30 -40 -20} {10.0 9.5 8.0}} "*levels must rise*"
+}
+
+test "a missing or garbled gain fails" {
+    fails {curves::one_db_point {-40 -30 -20} {10.0 9.5}} "*3 levels but 2 gains*"
+    fails {curves::one_db_point {-40 -30 -20} {10.0 x 8.0}} "*gain at -30 dBm expects a number*"
+}
+
+test "a run that printed no figure fails" {
+    fails {curves::figure "conversion tt: power_mw=7.5" gain_db} "*printed no gain_db*"
+    within [curves::figure "conversion tt: gain_db=9.84, power_mw=7.5" gain_db] 9.84 1e-12
+}
