@@ -11,7 +11,7 @@ BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block l
 CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop cmfb_step stack_headroom ctrl_gates conversion
 
 .PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
-	crossings corner-check $(BENCHES) powerdown logic flow two-tone compression wakeup-plot
+	crossings corner-check $(BENCHES) powerdown logic flow two-tone compression wakeup-plot model-spectrum
 
 ## help: list the targets (the default)
 help:
@@ -91,6 +91,10 @@ compression: build
 ## wakeup-plot: wake-up envelope at tt into doc/wakeup.png and .md (scripts/curves.tcl; needs gnuplot) [9 CPU-min]
 wakeup-plot: build
 	tclsh scripts/curves.tcl wakeup -out doc/wakeup
+
+## model-spectrum: the model's two-tone spectrum at tt in Icarus into doc/model_spectrum.png and .md (needs gnuplot) [5 s]
+model-spectrum:
+	tclsh scripts/model_spectrum.tcl
 
 ## test: tests of the sizing routine and the measurements [10 s]
 test:
