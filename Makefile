@@ -88,7 +88,7 @@ two-tone: build
 compression: build
 	tclsh scripts/curves.tcl compression -out doc/gain_compression
 
-## wakeup-plot: wake-up envelope at tt into doc/wakeup.png and .md (scripts/curves.tcl; needs gnuplot) [9 CPU-min]
+## wakeup-plot: wake-up envelope at tt into doc/wakeup.png and .md (scripts/curves.tcl; needs gnuplot) [4 CPU-min]
 wakeup-plot: build
 	tclsh scripts/curves.tcl wakeup -out doc/wakeup
 

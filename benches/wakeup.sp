@@ -40,7 +40,7 @@ set wr_vecnames
 alterparam ten=0
 alterparam enhigh=1
 reset
-tran 5p 120n 0 15p
+tran 5p 90n 0 15p
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
 wrdata wakeup_reference.dat if_diff rf_diff

@@ -5,7 +5,8 @@ set lo_period [expr {1.0 / 2.44e9}]
 set if_freq 25e6
 set rf_freq 2.465e9
 
-set reference_min 120e-9
+set reference_min 90e-9
+set reference_settle 40e-9
 set conversion_min 200e-9
 set wake_en 10e-9
 set settled_span 120e-9
@@ -36,25 +37,26 @@ proc settled_gain {data} {
     return [expr {20.0 * log10($if_amp / $rf_amp)}]
 }
 
-# Mean of the IF half-period peaks in the last 80 ns
-# A run from the operating point still settles for some tens of ns, so a
-# shorter reference is refused rather than averaged.
+# Mean of the IF half-period peaks after the reference has settled
+# A run from the operating point settles within about 30 ns, so a shorter
+# reference is refused rather than averaged, and at least one whole IF period
+# of peaks is required, so that an offset between the half periods cancels.
 proc final_amplitude {data en} {
     run_span $data $::reference_min
     set times [lindex [dict get $data columns] 0]
     lassign [measure::smooth $times [measure::column $data if_diff] $::lo_period] times values
     set peaks [measure::envelope $times $values $en $::if_freq]
-    set start [expr {[lindex $times end] - 80e-9}]
     set sum 0.0
     set count 0
     foreach peak $peaks {
-        if {[lindex $peak 0] >= $start} {
+        if {[lindex $peak 0] >= $::reference_settle} {
             set sum [expr {$sum + [lindex $peak 1]}]
             incr count
         }
     }
-    if {$count == 0} {
-        error "no IF peak in the last 80 ns"
+    if {$count < 2} {
+        error [format "%d IF peaks after %.0f ns of the reference, at least 2 needed" \
+            $count [expr {$::reference_settle * 1e9}]]
     }
     return [expr {$sum / $count}]
 }

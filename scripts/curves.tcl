@@ -54,12 +54,24 @@ proc curves::start {arguments} {
 }
 
 # Wait for a run and return its output, or fail with it
-proc curves::finish {channel} {
+proc curves::finish {channel {misses_allowed 0}} {
     set output [read $channel]
-    if {[catch {close $channel} message]} {
-        error "signoff sim failed:\n$output"
+    set failed [catch {close $channel}]
+    return [accepted $output $failed $misses_allowed]
+}
+
+# Accept a run that exited non-zero only for rows that it measured and missed,
+# which is what a curve through compression must allow
+proc curves::accepted {output failed misses_allowed} {
+    if {!$failed} {
+        return $output
     }
-    return $output
+    set missed [regexp -line {^row \S+, missed } $output]
+    set broken [regexp -line -nocase {^row \S+, not measured|\merror\M} $output]
+    if {$misses_allowed && $missed && !$broken} {
+        return $output
+    }
+    error "signoff sim failed:\n$output"
 }
 
 # Read a figure from a bench's printed line
@@ -127,7 +139,7 @@ proc curves::compression {options} {
                 --at arf=$arf --out [file join $build [string map {- m} dbm$level]]]]
         }
         set level [lindex $running 0]
-        set output [finish [lindex $running 1]]
+        set output [finish [lindex $running 1] 1]
         set running [lrange $running 2 end]
         set gain [figure $output gain_db]
         puts [format "%s dBm: gain %.3f dB" $level $gain]
@@ -197,21 +209,7 @@ proc curves::wakeup {options} {
     set lo_period [expr {1.0 / 2.44e9}]
     set en 10e-9
     set if_freq 25e6
-    set reference [measure::read_data [file join $folder wakeup_reference.dat]]
-    set reference_times [lindex [dict get $reference columns] 0]
-    lassign [measure::smooth $reference_times [measure::column $reference if_diff] $lo_period] times values
-    set final 0.0
-    set count 0
-    foreach peak [measure::envelope $times $values 0.0 $if_freq] {
-        if {[lindex $peak 0] >= [lindex $times end] - 80e-9} {
-            set final [expr {$final + [lindex $peak 1]}]
-            incr count
-        }
-    }
-    if {$count == 0} {
-        error "the reference run holds no IF peak in its last 80 ns"
-    }
-    set final [expr {$final / $count}]
+    set final [figure $output final_amp]
 
     set data [measure::read_data [file join $folder wakeup.dat]]
     set times [lindex [dict get $data columns] 0]
@@ -250,7 +248,7 @@ plot "@DATA@" using 1:2 with linespoints pointtype 7 pointsize 0.6 title "IF env
     set commit [commit]
     write $base.md [format {# Wake-up
 
-After EN rises, the IF envelope at tt enters and stays within 1 dB of its final amplitude after %.1f ns. Each point is the largest differential IF of one half period of the 25 MHz IF, after averaging over one LO period. The final amplitude (%.2f mV) comes from the bench's reference run, which starts from the operating point with EN high.
+After EN rises, the IF envelope at tt enters and stays within 1 dB of its final amplitude after %.1f ns. Each point is the largest differential IF of one half period of the 25 MHz IF, after averaging over one LO period. The final amplitude (%.2f mV) is the mean of the IF peaks after the first 40 ns of the bench's reference run, which starts from the operating point with EN high.
 
 ![IF envelope after EN rises](wakeup.png)
 

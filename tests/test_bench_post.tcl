@@ -100,7 +100,7 @@ proc write_wake_case {folder reference_length} {
 
 test "wake-up and settled gain of a known envelope" {
     set folder [file join $::scratch wake]
-    write_wake_case $folder 120e-9
+    write_wake_case $folder 90e-9
     lassign [post wakeup $folder] code output
     check {$code == 0} $output
     within [figure $output settled_gain_db] $gain_expected 0.02

@@ -36,3 +36,22 @@ test "a run that printed no figure fails" {
     fails {curves::figure "conversion tt: power_mw=7.5" gain_db} "*printed no gain_db*"
     within [curves::figure "conversion tt: gain_db=9.84, power_mw=7.5" gain_db] 9.84 1e-12
 }
+
+test "a run that missed a row is accepted only where misses are allowed" {
+    set missed "conversion tt: gain_db=7.6\nrow gain, missed on the schematic: 7.6 dB (at least 8) at tt"
+    check {[curves::accepted $missed 1 1] eq $missed}
+    fails {curves::accepted $missed 1 0} "*signoff sim failed*"
+    check {[curves::accepted $missed 0 0] eq $missed}
+}
+
+test "a run that failed to measure is never accepted" {
+    set broken "row gain, missed on the schematic: 7.6 dB (at least 8) at tt\nrow power, not measured: 1 of 1 runs gave no value"
+    fails {curves::accepted $broken 1 1} "*signoff sim failed*"
+    fails {curves::accepted "ngspice crashed" 1 1} "*signoff sim failed*"
+    fails {curves::accepted "Error: no such vector\nrow gain, missed on the schematic: 1 dB" 1 1} "*signoff sim failed*"
+}
+
+test "a figure named like an error does not void a run" {
+    set output "model tt: gain_error_db=0.1\nrow model_gain, missed on the schematic: 0.6 dB (at most 0.5) at tt"
+    check {[curves::accepted $output 1 1] eq $output}
+}

@@ -40,6 +40,10 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **Shorter whole-circuit runs.** The conversion run and the monitor's gain run now last 200 ns and take the gain by the settled-gain method of the wakeup bench (IF averaged over one LO period, then three whole IF periods at the end of the run). On the data of a 300 ns run at tt this reads 9.8363 dB over 80 to 200 ns against 9.8389 dB over 100 to 300 ns, and 9.8371 dB even over 40 to 160 ns, so the circuit has settled well before 80 ns. The step limit went from 10 to 15 ps: a 300 ns run took 23,105 accepted and 4,243 rejected points against 31,540 and 2,225, and 304 s against 394 s, and moved the gain by +0.027 dB. A 20 ps limit was slower again (9,003 rejected points, 334 s) and moved the gain by +0.15 dB. The wake run ends at 200 ns, 190 ns after EN, which still leaves two IF periods of peaks after a wake-up at the 150 ns limit. Under the same load (two runs side by side), the wakeup deck at tt took 487.7 s before (120 ns and 260 ns at 10 ps, 158,100 iterations; 9.837 dB, 31.61 ns) and 352.3 s after (120 ns and 200 ns at 15 ps, 109,600 iterations; 9.861 dB, 31.46 ns). `signoff sim ... --corner tt` after the change: conversion 229 s (9.864 dB, before 365 s), monitor 262 s (before 374 s), with six to eight other simulations running beside them. Relaxing abstol to 1e-10 and vntol to 1e-5 saved only 6% of a 40 ns run, so the tolerances stay at their defaults.
 
+**The wakeup bench's final amplitude can't come from its own wake run.** Taking it from the last 80 ns of the wake run, with a check that every peak there lies within 0.25 dB of their mean, removed the reference run and took the bench to 2.9 CPU-minutes at tt with the same figures (9.861 dB, 31.26 ns). It was dropped, because it gives back design review S1: a bias that settles with a time constant of 1 us drifts by only about 0.2 dB over those 80 ns while the gain is still 2 dB low, and a slower drift shows none at all. The reference run from the operating point stays. It now lasts 90 ns, and its final amplitude is the mean of the IF peaks after its first 40 ns (two half periods), against the peaks of the last 80 ns of a 120 ns run before. Both decks side by side at tt with `signoff sim ... wakeup --corner tt`: before (commit 730f919) 255 CPU-seconds, 9.8607 dB, final 43.361 mV, 31.46 ns; after 234 CPU-seconds, 9.8607 dB, final 43.467 mV, 31.21 ns.
+
+**The compression sweep stopped at its last level.** `make compression` treated the run at -5 dBm as failed, because `signoff sim` exits non-zero when a row is missed, and there the gain row is (7.60 dB). The script now accepts a run that exited non-zero only where it printed a missed row and no unmeasured row or error.
+
 **d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
 
 ## Test word
