@@ -189,8 +189,9 @@ named in the README.
        see, now spreads the gain from 8.5 to 12.7 dB, so the monitor row is
        missed at three corners and listed.
      - ``monitor`` at every corner, ``monitor_mismatch`` with 10 samples;
-       ``tests/test_measure.tcl`` with a changing replica current. The
-       30-sample run (``make monitor-samples``) is not yet made (listed).
+       ``tests/test_measure.tcl`` with a changing replica current; the
+       30-sample run (``make monitor-samples``, commit 0d893c4, worst error
+       1.28 dB).
    * - D5
      - The running IF common mode sat up to 74 mV below vref, because the loop
        gain was 14 to 19 dB.
@@ -240,8 +241,9 @@ Review of the architecture changes
 
 The new gm replica loop of the bias, the two-phase LO buffer and the stack
 bias were reviewed by a reviewer who saw only the specification, the plan and
-those three cells, by reading and hand calculation, with no simulation. The
-findings below are open and stand in ``signoff/pending``.
+those three cells, by reading and hand calculation, with no simulation. A1
+and A2 are fixed. A3 is open and stands in ``signoff/pending``, and A4 and A5
+were left as they are, for the reasons given.
 
 .. list-table::
    :header-rows: 1
