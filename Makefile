@@ -19,7 +19,7 @@ help:
 	@sed -n 's/^## \([^:]*\): \(.*\)/  make \1\t\2/p' $(MAKEFILE_LIST) | expand -t 28
 	@echo "  make BENCH [CORNER=..]    one bench at one corner: $(BENCHES)"
 
-## all: build, then conversion and wakeup at CORNER [13 min]
+## all: build, then conversion and wakeup at CORNER [8 CPU-min]
 all: build conversion wakeup
 
 ## build: test word for d_cosim and as kit cells, and the core layout [10 s]
@@ -68,7 +68,7 @@ logic:
 flow:
 	tclsh scripts/flow_ctrl.tcl
 
-## monitor-fit: run the monitor at tt and rewrite signoff/monitor_fit.tcl [8 min]
+## monitor-fit: run the monitor at tt and rewrite signoff/monitor_fit.tcl [5 CPU-min]
 monitor-fit: build
 	MONITOR_FIT_OUT=$(CURDIR)/signoff/monitor_fit.tcl $(SIM) monitor --corner tt --samples 0
 
@@ -84,7 +84,7 @@ crossings: build
 two-tone: build
 	TWO_TONE_DOC=$(CURDIR)/doc/two_tone.md $(SIM) two_tone --corner tt
 
-## compression: gain against RF level at tt into doc/gain_compression.png and .md (scripts/curves.tcl; needs gnuplot) [48 CPU-min, 25 min on 2 cores]
+## compression: gain against RF level at tt into doc/gain_compression.png and .md (scripts/curves.tcl; needs gnuplot) [40 CPU-min, 20 min on 2 cores]
 compression: build
 	tclsh scripts/curves.tcl compression -out doc/gain_compression
 
@@ -96,7 +96,7 @@ wakeup-plot: build
 model-spectrum:
 	tclsh scripts/model_spectrum.tcl
 
-## test: tests of the sizing routine and the measurements [10 s]
+## test: tests of the sizing routine, the measurements, the model fits and the Makefile [15 s]
 test:
 	tclsh tests/run_tests.tcl
 
