@@ -14,18 +14,7 @@ The RF current is folded through a resonant transformer. A cascoded pseudo-diffe
  EN --> always-on enable cells <-- ctrl (test word, VDDT) <-- TCK, TDI, TLE, TRSTN
 ```
 
-## Ports
-
-| port | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 V to 1.32 V |
-| RFP, RFN | input | RF from a 100 ohm differential source, AC-coupled on chip |
-| LOP, LON | input | LO, 2.44 GHz, 0.3 V peak a pin from 50 ohm, AC-coupled on chip |
-| IFP, IFN | output | IF, common mode 0.6 V, into 2 kohm in parallel with 0.5 pF |
-| EN | input | static enable, high is on |
-| MON | output | monitor voltage across an rppd resistor, test pin |
-| TCK, TDI, TLE | input | test word clock, data and load strobe, weak pull-down |
-| TRSTN | input | test word reset and supply, weak pull-down; open is the application setting |
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the test word, the results at every corner, the current budget, the curves, the noise estimate, the transformer's sizing and the layout with its area.
 
 ## Blocks
 
@@ -47,47 +36,53 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 | giefoldmixer | cells/giefoldmixer.spice | top netlist: blocks, TRSTN header, always-on enable cells, test-pin pull-downs |
 | ctrl | rtl/ctrl.sv | test word (SystemVerilog), with SPICE views `rtl/ctrl_cosim.spice` (d_cosim under Icarus), `rtl/ctrl_idle.spice` and the synthesised `build/ctrl_gates.spice` |
 
-## Test word
-
-TDI shifts into an 8-bit register on each rising TCK, entering at bit 7, so the first bit sent ends in bit 0. A rising TLE copies the register into the active word. The word runs from VDDT, which a PMOS header switches on while TRSTN is high, and its reset is VDDT itself, delayed by an RC and buffered on VDDT, so it releases only once VDDT is up, however slowly TRSTN rises. While TRSTN is low, VDDT is clamped to VSS. The bits act only after the first TLE that follows the rise of TRSTN, which an always-on flip-flop records.
-
-| bit | name | function |
-|---|---|---|
-| 0 | mon_en | monitor on, MON driven |
-| 1 | gm_on | force gm_stage on |
-| 2 | sw_on | force buffer, quad, loads and CMFB on |
-| 3 | lo_on | force LO buffers on |
-| 4 | gm_off | force gm_stage off |
-| 5 | sw_off | force buffer, quad, loads and CMFB off |
-| 6 | lo_hold | hold the LO buffer outputs static |
-| 7 | lo_phase | with lo_hold, 0 holds LOP's chain high (quad state A), 1 the reverse (state B) |
-
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 7a81fec on 2026-12-23 (`signoff run` on both configurations; the core configuration ended SIGNOFF PASS, the models configuration SIGNOFF OPEN). The core is drawn and extracted, and the models configuration simulates the extracted core within the transistor circuit, so its whole-circuit gains equal those of the core configuration within 0.003 dB, although its report labels them schematic. Block benches (gm_block, bias_loop, lo_buffer_block, lo_loop, stack_headroom) run on schematics. The core's area is 20,663 um² (94.9 um by 217.6 um).
+The figures come from the clean-clone `.ci/run` of commit cb66f95 on 2026-12-23 (`signoff run` on both configurations). The core configuration ended SIGNOFF PASS. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | met |
+| row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
+|---|---|---|---|---|---|---|---|
+| gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 9.86 | 11.45 | 10.42 | 10.03 | yes |
+| gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 9.86 | 11.45 | 10.42 | 10.05 | yes |
+| function, gain after wake-up | at least 8 dB | extracted | 9.86 | 11.43 | 10.41 | 10.04 | yes |
+| wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 31.2 | 42.2 | 33.6 | 20.0 | yes |
+| powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted | | | | 0.79 | yes |
+| power, LO buffers included | at most 12.5 mW | extracted | 7.54 | | | | yes |
+| iip3, referred to 100 ohm | at least -12 dBm | model | 5.63 | -0.67 | -2.30 | 2.18 | yes |
+| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.000 | 0.026 | 0.067 | 0.085 | yes |
+| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.00 | 2.29 | 1.46 | 0.65 | no (listed) |
+| monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 1.30 (worst) | | | | yes |
+| cmfb_stability, phase margin | at least 45 deg | schematic | 47.8 | 47.9 | 49.7 | 47.9 | yes |
+| bias_startup | at most 150 ns | schematic | 8.4 | 9.3 | 8.8 | 8.8 | yes |
+| logic_bench, failed checks | 0 | logic | 0 | | | | yes |
+| logic_reset, unknown outputs | 0 | logic | 0 | | | | yes |
+| flow_route, route violations | 0 | logic | 0 | | | | yes |
+| flow_slack_slow, worst slack | at least 0 ns | logic | 0.936 | | | | yes |
+| flow_slack_fast, worst slack | at least 0 ns | logic | 0.101 | | | | yes |
+| nf_dsb, DSB noise figure (stretch, estimate) | at most 14 dB | extracted | 13.08 | 13.14 | 14.10 | 13.11 | no (stretch) |
+| gain_stretch (stretch) | at least 10 dB | extracted | 9.86 | | | | no (stretch) |
+
+The project's own rows, all met in the same run:
+
+| row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| gain, conversion gain at 25 MHz IF (extracted core) | at least 8 dB | 9.84 | 11.42 | 10.44 | 10.00 | yes |
-| function, gain after wake-up (extracted core) | at least 8 dB | 9.84 | 11.42 | 10.44 | 10.00 | yes |
-| wakeup (extracted core) | at most 150 ns | 31.6 | 41.6 | 33.4 | 20.0 | yes |
-| powerdown, at 1.32 V, 85 C, ff | at most 2 uA | | | | 0.79 | yes |
-| power (extracted core) | at most 12.5 mW | 7.53 | | | | yes |
-| monitor, predicted less transistor gain | at most 1.5 dB | 0.00 | 2.29 | 1.51 | 0.67 | no (listed) |
-| monitor_mismatch, 10 samples at tt | at most 1.5 dB | 1.26 (worst) | | | | yes |
-| if_cm, running IF common mode less 0.6 V (project row) | within 30 mV | -13.0 | -27.2 | -12.9 | 20.9 | yes |
-| cmfb_stability, phase margin | at least 45 deg | 47.8 | 47.9 | 49.7 | 47.9 | yes |
-| gm_hold, transconductor gm a side (schematic) | at least 8.03 mS | 9.18 | 8.32 | 8.23 | 10.36 | yes |
-| stack_headroom, sink and buffer at the LO peak (schematic) | at least 0 mV | 68.6 | 47.7 | 24.9 | 39.9 | yes |
-| bias_loop_stability, worst loop (schematic) | at least 45 deg | 62.6 | 64.2 | 70.2 | 62.4 | yes |
-| bias_startup (schematic) | at most 150 ns | 8.4 | 9.3 | 8.8 | 8.8 | yes |
-| gain_stretch (stretch) | at least 10 dB | 9.84 | | | | no |
+| if_cm, running IF common mode less 0.6 V | within 30 mV | extracted | -13.0 | -27.2 | -12.9 | 20.9 |
+| gm_hold, transconductor gm a side | at least 8.03 mS | schematic | 9.18 | 8.32 | 8.23 | 10.36 |
+| stack_headroom, sink and buffer at the LO peak | at least 0 mV | schematic | 68.6 | 47.7 | 24.9 | 39.9 |
+| bias_loop_stability, worst bias loop | at least 45 deg | schematic | 62.6 | 64.4 | 71.3 | 62.4 |
+| lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.5 | 79.6 | 80.7 |
+| lo_divide, LO buffer edges against LO periods at 0.15 V peak | at most 0.02 | schematic | 0.004 | 0.004 | 0.004 | 0.004 |
+| lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 4.5 | 1.0 | 5.0 | 2.3 |
+| lo_rest, mid-rail crossings with no LO | 0 | schematic | 0 | 0 | 0 | 0 |
+| powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
 
-The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit 0d893c4) gives a worst error of 1.28 dB and a gain spread of 0.66 dB at one sigma. The crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed.
+The 30-sample monitor run (`make monitor-samples`) is in doc/monitor_samples.md, and the crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed. The wakeup bench took 3.7 minutes at tt in that CI run, against 4.3 CPU-minutes before its reference run was shortened (doc/design_notes.md gives both sets of figures).
 
-The supply current at tt (current_budget, schematic blocks, commit 7a81fec) is 1.83 mA for the transconductor, 1.24 mA for the switching stack, 0.09 mA for the common-mode loop, 0.07 mA for the stack bias, 2.40 mA for both LO buffers and 0.54 mA for the bias, 6.17 mA or 7.40 mW in all (monitor off), inside the 12.5 mW limit.
+@CITIME@
 
-That run took 39 min 0 s of wall time and 252 CPU-minutes on 8 cores, above the 30-minute aim (listed). It exited 0; every failing item of the models configuration stands in `signoff/pending` with its reason.
+## Model
+
+`model/mixer_signal.sv` is a real-number model of the signal path that runs in Icarus alone. It carries the transconductor's first- and third-order terms, the tank's current gain at the RF, the switching efficiency, the single-sided IF load with its pole, the buffer's clip level and the IF swing limit, and the small-signal third-order terms of the buffer with the quad and of the IF load. The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) fits every parameter to short block runs of the extracted core and the schematic blocks at the corner in hand (`scripts/model_params.tcl`, `scripts/model_fit.tcl`), runs the model with two tones of -40, -35 and -30 dBm each, checks the 3:1 slope of the third-order products, and prints the IIP3 at -30 dBm. It then runs the whole transistor circuit at the same corner and prints the model's gain less the transistors' gain. The switching efficiency is fitted to the stack alone, driven by a current into the transconductor's drains with the RF pins quiet, so the model's gain is a test of its split into transconductor and stack rather than a copy of the transistor gain.
 
 ## Test-word logic and its flow
 
@@ -122,7 +117,7 @@ These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at comm
 
 ## Getting started
 
-You need ngspice 45 with the XSPICE code models and Icarus support, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, make, KLayout's Python module with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine this project was built on. `.ci/run` installs make, Tcl and tcllib and checks the rest.
+You need ngspice 45 with the XSPICE code models and Icarus support, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, make, KLayout's Python module with the kit's PCells (`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine this project was built on. The plots need gnuplot (`apt-get install gnuplot-nox`), which CI does not use. `.ci/run` installs make, Tcl and tcllib and checks the rest.
 
 Two commands cover normal use. `make conversion CORNER=ss_hot` runs one bench at one corner and prints its figures, and `make check` builds everything from source, runs the tests and signs off every configuration. `make help` lists every target with its CPU time at tt and the benches that `make BENCH CORNER=...` takes.
 
@@ -146,11 +141,15 @@ The conversion gain is the amplitude of the differential IF at 25 MHz over that 
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (`benches/crossings.toml`) into `doc/crossings.md` |
 | `make logic` | runs the test-word logic bench and the reset test around the model in Icarus |
 | `make flow` | runs the test word through the OpenROAD flow and prints route violations and slack |
-| `make test` | runs the tests of the sizing routine, the measurements, the loop reports and the Makefile |
+| `make model CORNER=...` | fits the model to block runs at a corner, runs its two-tone IIP3 and compares its gain with the transistors |
+| `make noise CORNER=...` | estimates the DSB noise figure from `.noise` with the quad held in each state |
+| `make two-tone` | runs the transistor circuit with two tones at tt beside the model into `doc/two_tone.md` |
+| `make compression`, `make wakeup-plot`, `make model-spectrum` | draw the datasheet's curves into `doc/` |
+| `make test` | runs the tests of the sizing routine, the measurements, the model fits, the curves and the Makefile |
 | `make check` | builds, runs the tests, then `signoff run` on every configuration in `signoff/` |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their worst case beside the slow transistors and their best case beside the fast ones.
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The signal path of the model, the noise estimate and the datasheet are not built yet, and the logic bench waits for that signal path.
+The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.

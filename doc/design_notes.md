@@ -173,3 +173,15 @@ These entries come from the runs made while the slow corners were closed. Each n
 
 **A monitor run at one corner also ran the mismatch samples there.** `signoff sim ... monitor --corner ss_cold` starts the ten samples of monitor_mismatch as well. Corner runs of the monitor take `--samples 0`.
 
+
+## Model and noise
+
+**The first switching-efficiency fit made the model's gain a copy of the transistor gain.** The efficiency was fitted to a running block run of the whole signal path at -30 dBm, so the model reproduced that gain by construction, and model_gain compared a figure with itself. The fit now drives the stack alone: the RF pins are quiet, and a bench current of 57.5 uA a side, about that of -30 dBm at the pins, comes into the transconductor's drains through 100 kohm. The efficiency comes from that transimpedance and the transconductor's gm from its own operating-point run, so the model's gain tests the split into transconductor and stack (model bench, 0.0004 dB at tt and 0.026 dB at ss_cold, commit 82d5e42).
+
+**The model's top disagreed with its signal path on defaults.** The self-checking bench's defaults check failed because `model/giefoldmixer_model.sv` held defaults of its own (gm 9.18 mS, current gain 0.8, no cubic term). The top now carries the signal path's defaults, which are the tt extraction (commit 0ff6387).
+
+**KLU gave wrong `.noise` results in the noise bench.** The bench uses the sparse solver instead (`.options sparse`).
+
+**Gmin stepping knocked the test word's always-on flip-flop into reset.** The noise bench needs the flip-flop set so that the hold bits act, but after a `.nodeset` is released gmin stepping loads every node with 1 mS, which drops the bistable flip-flop into its reset state. The operating point comes from ngspice's transient operating point (`optran`) started from initial conditions instead, and the bench checks the flip-flop's state and that a run twice as long gives the same supply current.
+
+**The planted narrow sink was not caught by the iip3 row (clean-clone `.ci/run` of commit cb66f95).** With the sink at a tenth of its width the model's clip level fell to 0.04 mA, the IM3 products rose 3.97 dB for each dB of input, and the model bench stopped with an error, because its IIP3 fit refused a slope outside 2.7 to 3.3. A row that gives no value is not a row that fails, so the fault check saw no row go from met to missed. The fit now returns the slope beside the IIP3 at the top level, the bench prints both, and the project's own row im3_slope holds the slope to 2.7 to 3.3, so a clipping stack now reads as a low IIP3 and a missed slope row.

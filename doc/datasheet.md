@@ -1,0 +1,158 @@
+# giefoldmixer datasheet
+
+giefoldmixer is a 2.44 GHz downconversion mixer macro for a duty-cycled receiver in IHP SG13G2. It uses the 1.2 V MOS devices only, runs from 1.08 V to 1.32 V over -40 C to 85 C, and wakes from a power-down of under 2 uA to full conversion gain in 20 to 42 ns over the corners. The RF input comes from a 100 ohm differential source, and the differential IF drives 2 kohm in parallel with 0.5 pF.
+
+A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary of a lumped 1:1 transformer, which resonates with the drain capacitance at 2.44 GHz. The secondary folds the RF current into a common-gate buffer, whose centre tap returns to VSS through an NMOS sink, and the buffer feeds an NMOS commutating quad with PMOS current-source loads. A common-mode loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The core (transconductor, buffer, quad and IF loads) is drawn, and every figure of the whole circuit below comes with that core extracted.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply VDD | 1.08 V to 1.32 V, 1.2 V typical |
+| temperature | -40 C to 85 C |
+| RF input | 2.44 GHz band, differential from 100 ohm, AC-coupled on chip |
+| LO input | 2.44 GHz, 0.3 V peak a pin from 50 ohm, AC-coupled on chip |
+| IF load | 2 kohm in parallel with 0.5 pF, differential |
+| IF common mode | 0.6 V, held on chip |
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Resistors and capacitors are at their worst case beside the slow transistors and at their best case beside the fast ones.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| RFP, RFN | input | RF from a 100 ohm differential source |
+| LOP, LON | input | LO, 0.3 V peak a pin from 50 ohm |
+| IFP, IFN | output | differential IF, common mode 0.6 V |
+| EN | input | static enable, high is on; low is power-down with the LO buffers held static |
+| MON | output | monitor voltage across an rppd resistor, driven only when the test word asks for it |
+| TCK, TDI, TLE | input | test-word clock, data and load strobe, weak pull-down |
+| TRSTN | input | test-word reset and supply, weak pull-down; leave it open in the application |
+
+## Results
+
+Every figure below comes from the clean-clone `.ci/run` of commit cb66f95 on 2026-12-23, which ran `signoff run` on both configurations. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it, and it ended SIGNOFF PASS. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
+
+| row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
+|---|---|---|---|---|---|---|---|
+| gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 9.86 | 11.45 | 10.42 | 10.03 | yes |
+| gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 9.86 | 11.45 | 10.42 | 10.05 | yes |
+| function, gain after wake-up | at least 8 dB | extracted | 9.86 | 11.43 | 10.41 | 10.04 | yes |
+| wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 31.2 | 42.2 | 33.6 | 20.0 | yes |
+| powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted | | | | 0.79 | yes |
+| power, LO buffers included | at most 12.5 mW | extracted | 7.54 | | | | yes |
+| iip3, referred to 100 ohm | at least -12 dBm | model | 5.63 | -0.67 | -2.30 | 2.18 | yes |
+| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.000 | 0.026 | 0.067 | 0.085 | yes |
+| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.00 | 2.29 | 1.46 | 0.65 | no (listed) |
+| monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 1.30 (worst) | | | | yes |
+| cmfb_stability, phase margin | at least 45 deg | schematic | 47.8 | 47.9 | 49.7 | 47.9 | yes |
+| bias_startup | at most 150 ns | schematic | 8.4 | 9.3 | 8.8 | 8.8 | yes |
+| logic_bench, failed checks | 0 | logic | 0 | | | | yes |
+| logic_reset, unknown outputs | 0 | logic | 0 | | | | yes |
+| flow_route, route violations | 0 | logic | 0 | | | | yes |
+| flow_slack_slow, worst slack | at least 0 ns | logic | 0.936 | | | | yes |
+| flow_slack_fast, worst slack | at least 0 ns | logic | 0.101 | | | | yes |
+| nf_dsb, DSB noise figure (stretch, estimate) | at most 14 dB | extracted | 13.08 | 13.14 | 14.10 | 13.11 | no (stretch) |
+| gain_stretch (stretch) | at least 10 dB | extracted | 9.86 | | | | no (stretch) |
+
+The project adds rows of its own, all met in the same run.
+
+| row | limit | source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| if_cm, running IF common mode less 0.6 V | within 30 mV | extracted | -13.0 | -27.2 | -12.9 | 20.9 |
+| gm_hold, transconductor gm a side | at least 8.03 mS | schematic | 9.18 | 8.32 | 8.23 | 10.36 |
+| stack_headroom, sink and buffer at the LO peak | at least 0 mV | schematic | 68.6 | 47.7 | 24.9 | 39.9 |
+| bias_loop_stability, worst bias loop | at least 45 deg | schematic | 62.6 | 64.4 | 71.3 | 62.4 |
+| lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.5 | 79.6 | 80.7 |
+| lo_divide, LO buffer edges against LO periods at 0.15 V peak | at most 0.02 | schematic | 0.004 | 0.004 | 0.004 | 0.004 |
+| lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 4.5 | 1.0 | 5.0 | 2.3 |
+| lo_rest, mid-rail crossings with no LO | 0 | schematic | 0 | 0 | 0 | 0 |
+| powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
+
+In the monitor's runs of the same CI run, the LO phases at tt are 0.37 deg from antiphase at a duty cycle of 50.1%, and at most 4.8 deg at ss_cold. Across the 10 mismatch samples the differential IF offset stays within 4.1 mV and the LO phase error within 3.4 deg, but the running IF common mode reaches -57.0 mV (listed in `signoff/pending`). The 30-sample run of the monitor (`make monitor-samples`) is in doc/monitor_samples.md.
+
+## Current budget
+
+The supply current at tt, from the current_budget bench on the schematic blocks (`signoff sim signoff/giefoldmixer.toml current_budget --corner tt`, commit cb66f95), is given below with the monitor off. The whole circuit draws 7.54 mW in the power row, which adds the extracted core's wiring, the test word's cells and the enable logic.
+
+| block | current (mA) |
+|---|---|
+| transconductor | 1.83 |
+| buffer, quad and IF loads | 1.24 |
+| common-mode loop | 0.09 |
+| stack bias | 0.07 |
+| both LO buffers | 2.40 |
+| bias | 0.54 |
+| total | 6.17 (7.40 mW at 1.2 V) |
+
+The LO buffers draw more than the 1.6 mA that the plan allowed, because each phase drives the gates of two 48 um quad switches.
+
+## Layout
+
+The drawn core, mixer_core, holds the transconductor pair interdigitated with dummies, the common-gate pair in common centroid, the quad with crossed LO routing so that each LO net loads both IF nets alike, the matched PMOS loads, and the MIM capacitors beside their devices. `layout/mixer_core.py` places every device and wire by coordinates with the kit's PCells. The core measures 94.9 um by 217.6 um, an area of 20,663 um² from the extracted layout (`signoff run signoff/core.toml`, figure mixer_core.area_um2, same CI run). The transformer, the LO buffers, the bias, the common-mode loop, the monitor and the test word are outside the drawn core and are simulated as schematics with estimated wire loads.
+
+![Layout of mixer_core](mixer_core_layout.png)
+
+The picture is drawn by `make layout-png` from `build/gds/mixer_core.gds`.
+
+## Curves
+
+The conversion gain at tt stays within 0.12 dB of its small-signal value up to -15 dBm and falls 1 dB below its value at -40 dBm at an input of -8.7 dBm, where the buffer starts to clip (`make compression`, doc/gain_compression.md, commit 5862b6d, extracted core).
+
+![Conversion gain against RF input level](gain_compression.png)
+
+After EN rises, the IF envelope at tt enters the 1 dB band around its final amplitude after 31.2 ns (`make wakeup-plot`, doc/wakeup.md, commit 6e0bfe5, extracted core). The first half period after EN overshoots the final amplitude by about 2 dB.
+
+![IF envelope after EN rises](wakeup.png)
+
+The model's two-tone spectrum at tt, with two tones of -30 dBm each, puts the third-order products 71.3 dB below the tones, an IIP3 of 5.64 dBm (`make model-spectrum`, doc/model_spectrum.md, commit c7939ed, model).
+
+![Model two-tone spectrum](model_spectrum.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from `.noise`. The noise bench holds the quad in each of its two states through the test word's lo_hold and lo_phase bits. The noise ahead of the quad is referred to the source over both sidebands, and the noise behind it through a conversion gain of 2/pi times the held-state gain. The estimate is 13.08 dB at tt, 13.14 dB at ss_cold, 14.10 dB at ss_hot and 13.11 dB at ff_hot (same CI run), so the stretch goal of 14 dB is missed at ss_hot. Most of it comes from the PMOS IF loads.
+
+## Transformer sizing
+
+`make transformer` runs `scripts/transformer.tcl -c 0.41e-12 -rin 245`, which sizes the lumped transformer for 0.41 pF on each drain, the extracted drain capacitance with its MIM capacitor, into the 245 ohm that the common-gate buffer presents, and writes `cells/transformer.spice`.
+
+| input | value |
+|---|---|
+| drain capacitance a side | 0.41 pF |
+| load at the secondary | 245 ohm |
+| coupling k, quality factor Q | 0.7, 8 |
+| coupling of the halves of a winding | 0.5 (assumed, since the transformer is not drawn) |
+
+| output | value |
+|---|---|
+| differential inductance of a winding | 10.33 nH |
+| series resistance of a half winding | 19.8 ohm |
+| differential port resistance at resonance | 406 ohm |
+| current gain A_i into the buffer | 0.986 |
+| DC drop across the primary and secondary halves | 19.8 mV and 11.9 mV |
+| differential drain swing at -30 dBm | 23 mV |
+
+## Test word
+
+The test word is an 8-bit serial register for production test. TDI shifts in on each rising TCK, entering at bit 7, so the first bit sent ends in bit 0, and a rising TLE copies the register into the active word. The word runs from VDDT, which a PMOS header switches on while TRSTN is high, and is held in reset until VDDT is up. While TRSTN is low, VDDT is clamped to VSS and the word draws no current. The bits act only after the first TLE that follows the rise of TRSTN.
+
+| bit | name | function |
+|---|---|---|
+| 0 | mon_en | monitor on, MON driven |
+| 1 | gm_on | force the transconductor on |
+| 2 | sw_on | force buffer, quad, loads and common-mode loop on |
+| 3 | lo_on | force the LO buffers on |
+| 4 | gm_off | force the transconductor off |
+| 5 | sw_off | force buffer, quad, loads and common-mode loop off |
+| 6 | lo_hold | hold the LO buffer outputs static |
+| 7 | lo_phase | with lo_hold, 0 holds LOP's chain high (quad state A), 1 the reverse (state B) |
+
+## Gain prediction from MON
+
+With mon_en set and EN high, MON carries the current of a 1:4 replica of one transconductor half across an rppd resistor R_mon. Read MON open (V_open) and with 10 kohm to VSS (V_load). Then R_mon = 10 kohm x (V_open / V_load - 1), and the predicted gain is 9.864 dB + 20 log10(8847 ohm / R_mon). The constants come from the single fit at tt (`make monitor-fit`, signoff/monitor_fit.tcl). The bias holds the transconductor's gm at a ratio over the same rppd, so the prediction follows gm. It can't see the stack's current gain, which spreads the gain over the corners, so at ss_cold the prediction misses the transistor gain by more than the specification's 1.5 dB (see Limitations in the README).
+
+## How the figures are made
+
+The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, with RF at 2.465 GHz and -30 dBm from 100 ohm. It is taken over the last 120 ns of a 200 ns run that starts from the operating point, after the IF is averaged over one LO period, and without trim. The wake-up time runs from EN until the IF envelope stays within 1 dB of the final amplitude, which a second run from the operating point with EN high provides. IIP3 comes from the real-number model (`model/mixer_signal.sv`) with parameters fitted to block runs at each corner, after a check of the 3:1 slope over -40 to -30 dBm. A transistor two-tone run at tt gives 4.91 dBm against the model's 5.64 dBm (`make two-tone`, doc/two_tone.md, commit dff1b67).
