@@ -94,7 +94,7 @@ proc model_bench::main {} {
     model_params::write [file join $folder model_params.txt] $extraction "scripts/model_bench.tcl"
     model_params::report $extraction
 
-    # Run the model: IIP3 with its slope check, and the gain at 25 MHz
+    # Run the model: IIP3 and the slope of the IM3 products, and the gain at 25 MHz
     lassign [model_results [run_model $folder $extraction]] entries model_gain
     set result [model_fit::iip3 $entries]
     measure::figure im3_slope [dict get $result slope]

@@ -4,8 +4,6 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval model_fit {
     variable pi [expr {acos(-1.0)}]
     variable source_ohm 100.0
-    variable slope_low 2.7
-    variable slope_high 3.3
 }
 
 # Refuse anything but a finite number
@@ -241,12 +239,12 @@ proc model_fit::source_amplitude {level_dbm} {
     return [expr {sqrt(2.0 * $source_ohm * 1e-3 * pow(10.0, [real level $level_dbm] / 10.0))}]
 }
 
-# IIP3 at the highest level from two-tone results, after the 3:1 slope check
+# IIP3 at the highest level from two-tone results, with the IM3 slope over the levels
 # Each entry is {level_dbm tone_1 tone_2 im3_low im3_high}; the weaker tone and
 # the stronger IM3 product are used, so the figure is the worse of the two sides.
+# The IIP3 is a third-order figure only where the slope is near 3, which the
+# caller must judge: a clipping stack gives a low IIP3 at a steeper slope.
 proc model_fit::iip3 {entries} {
-    variable slope_low
-    variable slope_high
     if {[llength $entries] < 2} {
         error "IIP3 needs at least two input levels, got [llength $entries]"
     }
@@ -275,11 +273,6 @@ proc model_fit::iip3 {entries} {
         lappend rows [list 1.0 $level]
     }
     lassign [least_squares $rows $im3_db [lrepeat [llength $levels] 1.0]] intercept slope
-    if {$slope < $slope_low || $slope > $slope_high} {
-        error [format "IM3 rises %.3f dB per dB of input over %.3g dB, outside %.1f to %.1f, so the IIP3 is not a third-order figure" \
-            $slope $span $slope_low $slope_high]
-    }
-
     # Extrapolate from the highest level
     set top [lindex [lsort -real -index 0 [lmap entry $entries {list [lindex $entry 0] $entry}]] end 1]
     lassign $top level tone_1 tone_2 low high

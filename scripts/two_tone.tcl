@@ -122,7 +122,7 @@ proc two_tone::summary {path commit rows failure} {
             puts $channel "| $name | $model | $circuit |"
         }
         puts $channel ""
-        puts $channel "The transistor figure comes from one level, so it carries no slope check. The model's IIP3 is extrapolated from -30 dBm after its 3:1 slope check over -40 to -30 dBm."
+        puts $channel "The transistor figure comes from one level, so it carries no slope check. The model's IIP3 is extrapolated from -30 dBm, and the slope of its IM3 products over -40 to -30 dBm stands beside it."
     }
     close $channel
 }

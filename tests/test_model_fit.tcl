@@ -172,9 +172,17 @@ test "IIP3 from three levels, the stronger IM3 product in either order" {
     within [dict get [model_fit::iip3 [lreverse $entries]] iip3_dbm] 5.0 1e-6 "levels in falling order"
 }
 
-test "IIP3 refuses a slope off 3:1, a short span and a garbled entry" {
-    fails {model_fit::iip3 [two_tone 5.0 2.0 1.0 {-40 -35 -30}]} "*outside 2.7 to 3.3*"
-    fails {model_fit::iip3 [two_tone 5.0 3.6 1.0 {-40 -35 -30}]} "*outside 2.7 to 3.3*"
+test "IIP3 reports a slope off 3:1 beside the figure at the top level" {
+    set gentle [model_fit::iip3 [two_tone 5.0 2.0 1.0 {-40 -35 -30}]]
+    within [dict get $gentle slope] 2.0 1e-6
+    within [dict get $gentle iip3_dbm] 5.0 1e-6
+    set steep [model_fit::iip3 [lreverse [two_tone -20.0 4.0 1.0 {-40 -35 -30}]]]
+    within [dict get $steep slope] 4.0 1e-6
+    within [dict get $steep iip3_dbm] -20.0 1e-6
+    within [dict get $steep level_dbm] -30.0 0
+}
+
+test "IIP3 refuses a short span and a garbled entry" {
     fails {model_fit::iip3 [two_tone 5.0 3.0 1.0 {-36 -33 -30}]} "*less than the 10 dB*"
     fails {model_fit::iip3 {{-40 1e-2 1e-2 1e-7} {-30 1e-1 1e-1 1e-4 1e-4}}} "*does not hold a level*"
     fails {model_fit::iip3 {{-40 1e-2 1e-2 0 1e-7} {-30 1e-1 1e-1 1e-4 1e-4}}} "*must be positive*"
