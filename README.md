@@ -75,10 +75,11 @@ The project's own rows, all met in the same run:
 | lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 4.5 | 1.0 | 5.0 | 2.3 |
 | lo_rest, mid-rail crossings with no LO | 0 | schematic | 0 | 0 | 0 | 0 |
 | powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
+| im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
 The 30-sample monitor run (`make monitor-samples`) is in doc/monitor_samples.md, and the crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed. The wakeup bench took 3.7 minutes at tt in that CI run, against 4.3 CPU-minutes before its reference run was shortened (doc/design_notes.md gives both sets of figures).
 
-@CITIME@
+That run took 21 min 37 s of wall time and 141 CPU-minutes on 8 cores and ended SIGNOFF FAIL, because the planted narrow sink was not caught (doc/design_notes.md); commit 2761a26 mends the model bench.
 
 ## Model
 
