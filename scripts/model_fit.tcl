@@ -210,10 +210,15 @@ proc model_fit::load {currents voltages fit_v} {
             }
             set previous [list $ratio $voltage]
         }
-        if {$found eq ""} {
-            error "the IF port never compresses by 1 dB on the [expr {$side > 0 ? {positive} : {negative}}] side of the sweep; widen it"
+        if {$found ne ""} {
+            lappend swings $found
         }
-        lappend swings $found
+    }
+
+    # A side that stays within 1 dB over the whole sweep compresses beyond it, so
+    # the other side sets the limit; with neither, the sweep is too narrow
+    if {[llength $swings] == 0} {
+        error "the IF port never compresses by 1 dB on either side of the sweep; widen it"
     }
     return [dict create resistance $r1 load_cubic [expr {$r3 / $r1 ** 3}] \
         if_swing_v [tcl::mathfunc::min {*}$swings]]

@@ -118,6 +118,15 @@ test "IF port swing is the side that compresses first, in either order" {
     near [dict get [model_fit::load $currents $voltages 0.08] if_swing_v] [port_swing 0.22] 0.025 "positive side first"
 }
 
+# The odd-order fit of a port this lopsided reads the resistance about 1% low,
+# which moves the swing by about 3%
+test "IF port swing comes from the one side that compresses, in either order" {
+    lassign [port_sweep 690.0 100.0 0.22] currents voltages
+    near [dict get [model_fit::load $currents $voltages 0.08] if_swing_v] [port_swing 0.22] 0.05 "positive side linear"
+    lassign [port_sweep 690.0 0.22 100.0] currents voltages
+    near [dict get [model_fit::load $currents $voltages 0.08] if_swing_v] [port_swing 0.22] 0.05 "negative side linear"
+}
+
 test "IF port refuses a reversed sign, a short sweep and a garbled value" {
     lassign [port_sweep 690.0 0.3 0.3] currents voltages
     set reversed [lmap value $voltages {expr {-$value}}]
@@ -134,7 +143,7 @@ test "IF port that never compresses is refused" {
         lappend currents [expr {$k * 20e-6}]
         lappend voltages [expr {690.0 * $k * 20e-6}]
     }
-    fails {model_fit::load $currents $voltages 0.1} "*never compresses by 1 dB*"
+    fails {model_fit::load $currents $voltages 0.1} "*never compresses by 1 dB on either side*"
 }
 
 test "switching efficiency from a known gain" {
