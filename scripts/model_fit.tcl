@@ -216,12 +216,16 @@ proc model_fit::load {currents voltages fit_v} {
     }
 
     # A side that stays within 1 dB over the whole sweep compresses beyond it, so
-    # the other side sets the limit; with neither, the sweep is too narrow
+    # the other side sets the limit. Where neither side compresses, the sweep's
+    # largest voltage stands in as a lower bound of the limit, and the caller
+    # reports it.
+    set bounded 0
     if {[llength $swings] == 0} {
-        error "the IF port never compresses by 1 dB on either side of the sweep; widen it"
+        set bounded 1
+        lappend swings [tcl::mathfunc::max {*}[lmap voltage $voltages {expr {abs($voltage)}}]]
     }
     return [dict create resistance $r1 load_cubic [expr {$r3 / $r1 ** 3}] \
-        if_swing_v [tcl::mathfunc::min {*}$swings]]
+        if_swing_v [tcl::mathfunc::min {*}$swings] swing_bounded $bounded]
 }
 
 # Switching efficiency: measured gain over the square-wave product 2/pi

@@ -234,6 +234,10 @@ proc model_params::fit {small held_result stack_z sweep} {
     set pole [model_fit::pole [dict get $small z_low_ohm] [dict get $small z_if_ohm] $if_freq]
     lassign $sweep currents voltages
     set load [model_fit::load $currents $voltages $load_fit_v]
+    if {[dict get $load swing_bounded]} {
+        puts [format "note: the IF port stays within 1 dB over the whole sweep, so its swing limit is the sweep's largest voltage, %.4g V, a lower bound" \
+            [dict get $load if_swing_v]]
+    }
 
     # third-order terms: the transconductor on the pin voltage a side, the buffer on its current
     foreach level {small large} {

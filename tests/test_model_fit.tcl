@@ -136,14 +136,18 @@ test "IF port refuses a reversed sign, a short sweep and a garbled value" {
     fails {model_fit::load [lrange $currents 0 end-1] $voltages 0.1} "*at least 7 current and voltage pairs*"
 }
 
-test "IF port that never compresses is refused" {
+test "IF port that never compresses gives the sweep's largest voltage as a bound" {
     set currents {}
     set voltages {}
     for {set k -20} {$k <= 20} {incr k} {
         lappend currents [expr {$k * 20e-6}]
-        lappend voltages [expr {690.0 * $k * 20e-6}]
+        lappend voltages [expr {690.0 * $k * 20e-6 * (1.0 + 0.5 * abs($k) / 20.0)}]
     }
-    fails {model_fit::load $currents $voltages 0.1} "*never compresses by 1 dB on either side*"
+    set result [model_fit::load $currents $voltages 0.1]
+    near [dict get $result if_swing_v] [expr {690.0 * 400e-6 * 1.5}] 1e-9
+    check {[dict get $result swing_bounded] == 1}
+    lassign [port_sweep 690.0 0.3 0.3] currents voltages
+    check {[dict get [model_fit::load $currents $voltages 0.1] swing_bounded] == 0}
 }
 
 test "switching efficiency from a known gain" {
