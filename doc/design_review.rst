@@ -38,8 +38,10 @@ that will bring it, and the item stands in ``signoff/pending``.
        model carries the buffer clip and the IF swing limit.
      - ``bias_block`` prints the sink reference at every corner. The ``model``
        bench prints the clip level, the swing limit, the IM3 slope and iip3 at
-       every corner, and ``make two-tone`` records a transistor two-tone run at
-       tt beside the model (doc/two_tone.md).
+       every corner, with the project's row ``im3_slope`` on the slope, and
+       ``make two-tone`` records a transistor two-tone run at tt beside the
+       model (doc/two_tone.md). The planted fault ``buffer_sink_width`` (the
+       sink at a tenth of its width) must make the iip3 row miss.
    * - R3
      - Wake-up parts of 60, 50 and 40 ns add up to 150 ns at typical and about
        175 ns at the slow corners, and a measurement at the last peak outside
