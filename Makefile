@@ -72,7 +72,7 @@ flow:
 monitor-fit: build
 	MONITOR_FIT_OUT=$(CURDIR)/signoff/monitor_fit.tcl $(SIM) monitor --corner tt --samples 0
 
-## monitor-samples: 30 fixed-seed mismatch samples of the monitor at tt, into doc/monitor_samples.md [150 CPU-min, 40 min on 8 cores]
+## monitor-samples: 30 fixed-seed mismatch samples of the monitor at tt, into doc/monitor_samples.md [about 120 CPU-min, 17 min on 8 cores]
 monitor-samples: build
 	tclsh scripts/monitor_samples.tcl -samples 30 -out doc/monitor_samples.md
 

@@ -201,7 +201,9 @@ named in the README.
      - Half the degeneration in the error pair and longer PMOS loads give 23 to
        25 dB of loop gain at 46 to 49 deg.
      - Project row ``if_cm`` (conversion, running IF common mode within 30 mV
-       of 0.6 V, every corner); ``cmfb_stability`` in both held states.
+       of 0.6 V, every corner); ``cmfb_stability`` in both held states. Under
+       mismatch the monitor samples print it, and it misses there (30 samples
+       of ``make monitor-samples``, worst -114.6 mV, listed).
    * - D6
      - ``cmfb_loop`` printed only a message for a held state without a margin,
        so the row was judged on the other state.

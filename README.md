@@ -77,7 +77,7 @@ The project's own rows, all met in the same run:
 | powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
 | im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
-The 30-sample monitor run (`make monitor-samples`) is in doc/monitor_samples.md, and the crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed. The wakeup bench took 3.7 minutes at tt in that CI run, against 4.3 CPU-minutes before its reference run was shortened (doc/design_notes.md gives both sets of figures).
+The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit 9ef2f1e) gives a worst monitor error of 1.30 dB, but the running IF common mode reaches -115 mV under mismatch (listed). The crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed. The wakeup bench took 3.7 minutes at tt in that CI run, against 4.3 CPU-minutes before its reference run was shortened (doc/design_notes.md gives both sets of figures).
 
 That run took 21 min 37 s of wall time and 141 CPU-minutes on 8 cores and ended SIGNOFF FAIL, because the planted narrow sink was not caught (doc/design_notes.md); commit 2761a26 mends the model bench.
 
@@ -153,4 +153,4 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.
+The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). Under mismatch the running IF common mode spreads with a sigma of 36 mV (doc/monitor_samples.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.

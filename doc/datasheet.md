@@ -71,7 +71,7 @@ The project adds rows of its own, all met in the same run.
 | powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
 | im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
-In the monitor's runs of the same CI run, the LO phases at tt are 0.37 deg from antiphase at a duty cycle of 50.1%, and at most 4.8 deg at ss_cold. Across the 10 mismatch samples the differential IF offset stays within 4.1 mV and the LO phase error within 3.4 deg, but the running IF common mode reaches -57.0 mV (listed in `signoff/pending`). The 30-sample run of the monitor (`make monitor-samples`) is in doc/monitor_samples.md.
+In the monitor's runs of the same CI run, the LO phases at tt are 0.37 deg from antiphase at a duty cycle of 50.1%, and at most 4.8 deg at ss_cold. The 30 mismatch samples of `make monitor-samples` (doc/monitor_samples.md, commit 9ef2f1e) give a worst monitor error of 1.30 dB and a gain spread of 0.67 dB at one sigma. The differential IF offset stays within 4.1 mV and the LO phase error within 5.1 deg, but the running IF common mode spreads with a sigma of 36 mV and reaches -115 mV (listed in `signoff/pending`).
 
 ## Current budget
 
