@@ -100,7 +100,7 @@ model-spectrum:
 test:
 	tclsh tests/run_tests.tcl
 
-## signoff: signoff run on every configuration in signoff/ [39 min on 8 cores]
+## signoff: signoff run on every configuration in signoff/ [25 min, 143 CPU-min on 8 cores]
 signoff: build
 	@failed=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -38,7 +38,7 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit cb66f95 on 2026-12-23 (`signoff run` on both configurations). The core configuration ended SIGNOFF PASS. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
+The figures come from the clean-clone `.ci/run` of commit 1a307ee on 2026-12-24 (`signoff run` on both configurations). The core configuration ended SIGNOFF PASS. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
@@ -77,13 +77,13 @@ The project's own rows, all met in the same run:
 | powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
 | im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
-The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit 9ef2f1e) gives a worst monitor error of 1.30 dB, but the running IF common mode reaches -115 mV under mismatch (listed). The crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed. The wakeup bench took 3.7 minutes at tt in that CI run, against 4.3 CPU-minutes before its reference run was shortened (doc/design_notes.md gives both sets of figures).
+The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit 9ef2f1e) gives a worst monitor error of 1.30 dB, but the running IF common mode reaches -115 mV under mismatch (listed). The crossing runs (`make crossings`, doc/crossings.md, commit 0d893c4) miss two rows, both listed. The wakeup bench took 3.6 minutes at tt in that CI run, against 4.3 CPU-minutes before its reference run was shortened (doc/design_notes.md gives both sets of figures).
 
-That run took 21 min 37 s of wall time and 141 CPU-minutes on 8 cores and ended SIGNOFF FAIL, because the planted narrow sink was not caught (doc/design_notes.md); commit 2761a26 mends the model bench.
+That run took 25 min 11 s of wall time and 143 CPU-minutes on 8 cores with an empty HOME, and exited 0. The core configuration ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, with the monitor row as its only failing item, which stands in `signoff/pending`. Its faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault. The two runs before it, of commits cb66f95 and e9a7138, gave the same figures and ended SIGNOFF FAIL, because the planted narrow sink went uncaught (doc/design_notes.md).
 
 ## Model
 
-`model/mixer_signal.sv` is a real-number model of the signal path that runs in Icarus alone. It carries the transconductor's first- and third-order terms, the tank's current gain at the RF, the switching efficiency, the single-sided IF load with its pole, the buffer's clip level and the IF swing limit, and the small-signal third-order terms of the buffer with the quad and of the IF load. The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) fits every parameter to short block runs of the extracted core and the schematic blocks at the corner in hand (`scripts/model_params.tcl`, `scripts/model_fit.tcl`), runs the model with two tones of -40, -35 and -30 dBm each, checks the 3:1 slope of the third-order products, and prints the IIP3 at -30 dBm. It then runs the whole transistor circuit at the same corner and prints the model's gain less the transistors' gain. The switching efficiency is fitted to the stack alone, driven by a current into the transconductor's drains with the RF pins quiet, so the model's gain is a test of its split into transconductor and stack rather than a copy of the transistor gain.
+`model/mixer_signal.sv` is a real-number model of the signal path that runs in Icarus alone. It carries the transconductor's first- and third-order terms, the tank's current gain at the RF, the switching efficiency, the single-sided IF load with its pole, the buffer's clip level and the IF swing limit, and the small-signal third-order terms of the buffer with the quad and of the IF load. The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) fits every parameter to short block runs of the extracted core and the schematic blocks at the corner in hand (`scripts/model_params.tcl`, `scripts/model_fit.tcl`), runs the model with two tones of -40, -35 and -30 dBm each, and prints the IIP3 at -30 dBm beside the slope of the third-order products, which the project's row im3_slope holds to 2.7 to 3.3. It then runs the whole transistor circuit at the same corner and prints the model's gain less the transistors' gain. The switching efficiency is fitted to the stack alone, driven by a current into the transconductor's drains with the RF pins quiet, so the model's gain is a test of its split into transconductor and stack rather than a copy of the transistor gain.
 
 ## Test-word logic and its flow
 

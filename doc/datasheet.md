@@ -32,7 +32,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit cb66f95 on 2026-12-23, which ran `signoff run` on both configurations. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it, and it ended SIGNOFF PASS. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
+Every figure below comes from the clean-clone `.ci/run` of commit 1a307ee on 2026-12-24, which ran `signoff run` on both configurations. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it, and it ended SIGNOFF PASS. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ In the monitor's runs of the same CI run, the LO phases at tt are 0.37 deg from 
 
 ## Current budget
 
-The supply current at tt, from the current_budget bench on the schematic blocks (`signoff sim signoff/giefoldmixer.toml current_budget --corner tt`, commit cb66f95), is given below with the monitor off. The whole circuit draws 7.54 mW in the power row, which adds the extracted core's wiring, the test word's cells and the enable logic.
+The supply current at tt, from the current_budget bench on the schematic blocks (`signoff sim signoff/giefoldmixer.toml current_budget --corner tt`, commit cb66f95, with the same circuit as commit 1a307ee), is given below with the monitor off. The whole circuit draws 7.54 mW in the power row, which adds the extracted core's wiring, the test word's cells and the enable logic.
 
 | block | current (mA) |
 |---|---|
@@ -99,7 +99,7 @@ The picture is drawn by `make layout-png` from `build/gds/mixer_core.gds`.
 
 ## Curves
 
-The conversion gain at tt stays within 0.12 dB of its small-signal value up to -15 dBm and falls 1 dB below its value at -40 dBm at an input of -8.7 dBm, where the buffer starts to clip (`make compression`, doc/gain_compression.md, commit 5862b6d, extracted core).
+The conversion gain at tt stays within 0.12 dB of its small-signal value up to -15 dBm and falls 1 dB below its value at -40 dBm at an input of -8.7 dBm, close to the -8 dBm at which the buffer bias was planned to clip (`make compression`, doc/gain_compression.md, commit 5862b6d, extracted core).
 
 ![Conversion gain against RF input level](gain_compression.png)
 
