@@ -23,14 +23,20 @@ proc measure::number {name value} {
     return [expr {double($value)}]
 }
 
-# Read a wrdata file written with wr_singlescale
-proc measure::read_data {path} {
+# Read a whole text file, naming what it should be when it is missing
+proc measure::read_text {path what} {
     if {![file isfile $path]} {
-        error "data file '$path' does not exist"
+        error "$what '$path' does not exist"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a wrdata file written with wr_singlescale
+proc measure::read_data {path} {
+    set text [read_text $path "data file"]
 
     # Refuse a file cut short, whose last number may be cut inside its digits
     if {$text ne "" && [string index $text end] ne "\n"} {
@@ -455,12 +461,7 @@ proc measure::write_fit {path fit arguments {generator "scripts/measure.tcl fit"
 
 # Load a fit file in a safe interpreter
 proc measure::read_fit {path} {
-    if {![file isfile $path]} {
-        error "fit file '$path' does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "fit file"]
     set sandbox [interp create -safe]
     try {
         if {[catch {$sandbox eval $text} message]} {

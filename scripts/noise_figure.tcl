@@ -20,12 +20,7 @@ namespace eval noise {
 
 # Read an ASCII raw file of one plot into names and one list of values a vector
 proc noise::read_raw {path} {
-    if {![file isfile $path]} {
-        error "raw file '$path' does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path "raw file"]
 
     if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count]
             || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $text -> points]} {
@@ -372,12 +367,7 @@ proc noise::frequency_index {raw frequency} {
 
 # Every analysis of the log used the sparse solver
 proc noise::check_solver {path} {
-    if {![file isfile $path]} {
-        error "no log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path "log"]
     set solvers [regexp -all -inline -line {Using (.*) as Direct Linear Solver} $text]
     if {[llength $solvers] == 0} {
         error "$path names no linear solver"

@@ -180,6 +180,6 @@ test "a log with another solver fails" {
 test "the script fails on a folder without results" {
     lassign [run_script noise_figure.tcl [file join $::scratch empty]] code output
     check {$code != 0} $output
-    check {[string match "*no log*" $output]} $output
+    check {[string match "*log '*run.log' does not exist*" $output]} $output
     check {![regexp -line {^nf_dsb_db = } $output]} $output
 }

@@ -114,7 +114,7 @@ The test word is checked in Icarus around the real-number model. `model/giefoldm
 | cells, of which flip-flops | 65, 16 |
 | die | 123.5 um by 123.5 um, set by the stock power grid |
 
-These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at commit 9589f66, which took 44 s of wall time and 60 CPU-seconds (67 s and 88 CPU-seconds in a run at commit 5d50459). The logic bench with the model's signal path (`signoff sim ... logic`, after the merge of the model) gave 0 failures of 351 checks and 0 unknowns in 66 s.
+These come from `signoff sim signoff/giefoldmixer.toml flow --corner tt` at commit 9589f66, which took 44 s of wall time and 60 CPU-seconds (67 s and 88 CPU-seconds in a run at commit 5d50459). The logic bench with the model's signal path (`signoff sim ... logic` at commit f18a00b, the merge of the model) gave 0 failures of 351 checks and 0 unknowns in 66 s.
 
 ## Getting started
 
@@ -153,4 +153,4 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (if_impedance), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). Under mismatch the running IF common mode spreads with a sigma of 36 mV (doc/monitor_samples.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.
+The monitor predicts the gain from R_mon alone. The circuit itself shunts the 2 kohm IF load by 2.8 to 9.2 kohm over the corners (`signoff sim ... if_impedance` on the schematic blocks at every corner, commit af854f1), through the common-gate pair behind the on switches, and the monitor cannot see that, so its row is missed at ss_cold (listed with three attempts). At the crossings, the gain at ff, 1.32 V, 85 C with high-end passives is 7.5 dB and the running IF common mode at ff, 1.08 V, 85 C is 31.7 mV low (doc/crossings.md, listed). Under mismatch the running IF common mode spreads with a sigma of 36 mV (doc/monitor_samples.md, listed). The LO buffers draw 2.4 mA at tt against the plan's 1.6 mA. The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.

@@ -1,6 +1,6 @@
 # giefoldmixer datasheet
 
-giefoldmixer is a 2.44 GHz downconversion mixer macro for a duty-cycled receiver in IHP SG13G2. It uses the 1.2 V MOS devices only, runs from 1.08 V to 1.32 V over -40 C to 85 C, and wakes from a power-down of under 2 uA to full conversion gain in 20 to 42 ns over the corners. The RF input comes from a 100 ohm differential source, and the differential IF drives 2 kohm in parallel with 0.5 pF.
+giefoldmixer is a 2.44 GHz downconversion mixer macro for a duty-cycled receiver in IHP SG13G2. It uses the 1.2 V MOS devices only, runs from 1.08 V to 1.32 V over -40 C to 85 C, and wakes from a power-down of under 2 uA to full conversion gain in 20 to 42 ns over the corners (wakeup row in the results below). The RF input comes from a 100 ohm differential source, and the differential IF drives 2 kohm in parallel with 0.5 pF.
 
 A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary of a lumped 1:1 transformer, which resonates with the drain capacitance at 2.44 GHz. The secondary folds the RF current into a common-gate buffer, whose centre tap returns to VSS through an NMOS sink, and the buffer feeds an NMOS commutating quad with PMOS current-source loads. A common-mode loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The core (transconductor, buffer, quad and IF loads) is drawn, and every figure of the whole circuit below comes with that core extracted.
 

@@ -187,3 +187,7 @@ These entries come from the runs made while the slow corners were closed. Each n
 **The planted narrow sink was not caught by the iip3 row (clean-clone `.ci/run` of commit cb66f95).** With the sink at a tenth of its width the model's clip level fell to 0.04 mA, the IM3 products rose 3.97 dB for each dB of input, and the model bench stopped with an error, because its IIP3 fit refused a slope outside 2.7 to 3.3. A row that gives no value is not a row that fails, so the fault check saw no row go from met to missed. The fit now returns the slope beside the IIP3 at the top level, the bench prints both, and the project's own row im3_slope holds the slope to 2.7 to 3.3, so a clipping stack now reads as a low IIP3 and a missed slope row.
 
 **The planted narrow sink still went uncaught at ss_hot (clean-clone `.ci/run` of commit e9a7138).** Three corners now read an IIP3 of -21.4 to -22.0 dBm, but at ss_hot the IF-port fit stopped, because the positive side of the sweep never compressed by 1 dB, and one run without a value leaves the row unjudged. A side that stays within 1 dB over the whole sweep compresses beyond it, so the other side sets the swing limit. At ss_hot under the fault neither side compressed, because the starved port's resistance rises with current, from 295 ohm a side in the small-signal fit to about 540 ohm at 0.6 mA, and is still 331 ohm at the sweep's end (1.6 mA), so the fit now takes the sweep's largest voltage (0.53 V a side) as a lower bound of the limit and the model bench prints a note. The fault then reads -19.6 dBm at ss_hot with a slope of 4.0 (`signoff sim ... model --corner ss_hot` on a patched copy), and the unpatched circuit compresses on both sides at every corner, so its figures do not move.
+
+**The noise estimate misses the 14 dB stretch goal at ss_hot (noise bench, clean-clone `.ci/run` of commit 1a307ee).** It reads 14.10 dB there against 13.08 to 13.14 dB at the other corners. The PMOS current sources of the IF load give most of it (nf_part_if_load 21.1 at ss_hot against 16.7 at tt). Nothing was changed, because a quieter load needs longer or lower-current devices, which the IF common-mode loop's margin did not allow (see Monitor above). It is listed as a missed stretch row.
+
+**The running IF common mode spreads widely under mismatch (make monitor-samples, commit 9ef2f1e).** Over 30 samples at tt it sits at -24.9 mV from 0.6 V with a sigma of 36.2 mV and a worst case of -114.6 mV, against the 30 mV that the project's row holds at the corners. An offset at the loop's own input (the error pair, the sense resistors or the load mirror) would reach the IF almost whole, but which part it is was not isolated, and nothing is mended; it is listed.
