@@ -100,11 +100,21 @@ model-spectrum:
 test:
 	tclsh tests/run_tests.tcl
 
-## signoff: signoff run on every configuration in signoff/ [25 min, 143 CPU-min on 8 cores]
+## signoff: signoff run on every configuration in signoff/ side by side, logs in build/logs/ [models 22 min, 141 CPU-min; core 4 min, 15 CPU-min]
+# Start the configurations together, because the models run leaves cores idle
+# in its fault phase, then print each log whole so that the verdicts stay apart.
 signoff: build
-	@failed=0; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || failed=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log in build/logs/$$name.log)"; \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	failed=0; for run in $$runs; do \
+	  pid=$${run%%:*}; config=$${run#*:}; status=0; wait $$pid || status=$$?; \
+	  echo "signoff run $$config, exit $$status"; cat build/logs/$$(basename $$config .toml).log; \
+	  [ $$status -eq 0 ] || failed=1; \
 	done; exit $$failed
 
 ## check: build, test, then sign off (the project's test command)

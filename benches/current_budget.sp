@@ -23,6 +23,7 @@ vload vdd_load 0 {vdd}
 vcmfb vdd_cmfb 0 {vdd}
 vlo vdd_lo 0 {vdd}
 vsb vdd_sb 0 {vdd}
+vlos vdd_los 0 {vdd}
 vtie vdd_tie 0 {vdd}
 
 * enables from tie cells
@@ -37,8 +38,11 @@ xcg vdd_cg 0 on ib_cg ib_sink sp sn qp qn ct cg_buffer
 xquad 0 lo_p lo_m qp qn ifp ifn quad
 xload vdd_load 0 vgl ifp ifn if_load
 xcmfb vdd_cmfb 0 on ifp ifn vref ib_sink vgl cmfb
-xlob vdd_lo 0 lop lon on off off lo_p lo_m lo_rail lo_buffer
-xlos vdd_lo 0 on ib_lo vref lo_rail lo_supply
+xlob vdd_lo 0 lop lon on off off lo_p lo_m lo_drivers lo_buffer
+xlos vdd_los 0 on ib_lo vref lo_rail lo_supply
+
+* the drivers' share of the rail current, through a 0 V source
+vdrivers lo_rail lo_drivers 0
 xsb vdd_sb 0 on lo_rail ib_cg stack_bias
 
 * RF at -30 dBm, LO at 0.3 V peak, IF load
@@ -54,7 +58,7 @@ rif ifp ifn 2k
 cif ifp ifn 0.5p
 
 .control
-save v(vdd_bias) vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlo#branch vsb#branch
+save v(vdd_bias) v(lo_rail) vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlo#branch vsb#branch vlos#branch vdrivers#branch
 tran 10p 60n 0 10p
 echo "current_budget: simulated"
 
@@ -62,7 +66,7 @@ echo "current_budget: simulated"
 let t_end = 60n
 let t_start = t_end - 100/2.44g
 let total_ma = 0
-foreach block bias gm cg load cmfb lo sb
+foreach block bias gm cg load cmfb lo los sb
   let average = 1
   meas tran average avg v{$block}#branch from=$&t_start to=$&t_end
   if average gt 0.5
@@ -72,7 +76,20 @@ foreach block bias gm cg load cmfb lo sb
   let current_ma = -1e3 * average
   let total_ma = total_ma + current_ma
   echo "{$block}_ma = $&current_ma"
+  let {$block}_ma = current_ma
 end
+
+* LO chain: first stages and predrivers from VDD, the rail's supply, the
+* drivers' draw from the rail, and what the rest of the rail current takes
+meas tran i_drivers avg vdrivers#branch from=$&t_start to=$&t_end
+meas tran rail_v avg v(lo_rail) from=$&t_start to=$&t_end
+let drivers_ma = 1e3 * i_drivers
+let rail_shunt_ma = los_ma - drivers_ma
+let lo_chain_ma = lo_ma + los_ma
+echo "drivers_ma = $&drivers_ma"
+echo "rail_shunt_ma = $&rail_shunt_ma"
+echo "lo_chain_ma = $&lo_chain_ma"
+echo "rail_v = $&rail_v"
 meas tran vsup avg v(vdd_bias) from=$&t_start to=$&t_end
 let power_mw = total_ma * vsup
 echo "total_ma = $&total_ma"

@@ -114,5 +114,13 @@ let step_pi = high_pi[1,$&n1] - high_pi[0,$&n2]
 let step_mi = high_mi[1,$&n1] - high_mi[0,$&n2]
 let toggles = mean((abs(step_pi) + abs(step_mi))*rest)*length(rest)
 echo "lo_free_run_toggles = $&toggles"
+
+* rest state: exactly one phase high at every sample after the bias has settled
+let same_rest_all = high_pi*high_mi + (1 - high_pi)*(1 - high_mi)
+let same_rest = same_rest_all[1,$&n1]
+let rest_same_samples = mean(same_rest*rest)*length(rest)
+echo "rest_same_samples = $&rest_same_samples"
+let rest_faults = toggles + rest_same_samples
+echo "lo_rest_faults = $&rest_faults"
 .endc
 .end
