@@ -100,22 +100,21 @@ model-spectrum:
 test:
 	tclsh tests/run_tests.tcl
 
-## signoff: signoff run on every configuration in signoff/ side by side, logs in build/logs/ [models 22 min, 141 CPU-min; core 4 min, 15 CPU-min]
-# Start the configurations together, because the models run leaves cores idle
-# in its fault phase, then print each log whole so that the verdicts stay apart.
+## signoff: signoff run on every configuration in signoff/, logs in build/logs/ [models 22 min, 141 CPU-min; core 4 min, 15 CPU-min]
+# Start the other configurations once the models run has finished its rows,
+# because its fault phase leaves cores idle and its rows fill all of them.
 signoff: build
-	@mkdir -p build/logs; runs=""; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config (log in build/logs/$$name.log)"; \
-	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$config"; \
+	@mkdir -p build/logs; \
+	echo "signoff run $(CONFIG) (log in build/logs/giefoldmixer.log)"; \
+	signoff run $(CONFIG) > build/logs/giefoldmixer.log 2>&1 & models=$$!; \
+	while kill -0 $$models 2>/dev/null && ! grep -Eq '^[A-Z]+ +spec ' build/logs/giefoldmixer.log; do sleep 5; done; \
+	failed=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || failed=1; \
 	done; \
-	failed=0; for run in $$runs; do \
-	  pid=$${run%%:*}; config=$${run#*:}; status=0; wait $$pid || status=$$?; \
-	  echo "signoff run $$config, exit $$status"; cat build/logs/$$(basename $$config .toml).log; \
-	  [ $$status -eq 0 ] || failed=1; \
-	done; exit $$failed
+	status=0; wait $$models || status=$$?; \
+	echo "signoff run $(CONFIG), exit $$status"; cat build/logs/giefoldmixer.log; \
+	[ $$status -eq 0 ] || failed=1; exit $$failed
 
 ## check: build, test, then sign off (the project's test command)
 check: build test signoff
