@@ -2,13 +2,12 @@
 .subckt lo_supply VDD VSS en ib vref rail
 
 * header from the bias
-* The header feeds more than the LO drivers draw, and xs takes the rest, so
-* the rail sits one PMOS threshold above vref, near 1.05 V. The quad switches
-* then stay saturated against the 0.6 V IF and hide the common-gate pair's
-* output resistance from it. At 1.08 V the header runs in triode and the rail
-* sits about 50 mV under VDD.
+* The header is meant to feed more than the drivers draw, with xs taking the
+* rest one PMOS threshold above vref. That holds at tt and ff_hot only. At
+* 1.08 V the header runs in triode, xs carries little (0.03 mA at ss_cold)
+* and the rail follows VDD. It sits at 1.04 to 1.08 V over the corners.
 xd ib ib VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ takes the 20 uA of ib
-xh rail ib VDD VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=156p ad=150p ps=656u pd=645u $ 120 copies of xd, about 2.4 mA, wide so that it drops little at 1.08 V
+xh rail ib VDD VDD sg13_lv_pmos w=600u l=0.13u ng=60 as=156p ad=150p ps=656u pd=645u $ 120 copies of xd, 1.6 mA at tt and 2.5 mA at ff_hot, wide so that it drops little at 1.08 V
 xpark ib en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the header off in power-down
 
 * clamp

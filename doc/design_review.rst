@@ -394,3 +394,130 @@ calculation, with no simulation. C1 to C3 are fixed, and the rest stand in
      - The README and the datasheet describe lo_supply, its current and its
        effect on the headroom. The plan itself is not part of the project.
      - The README and the datasheet.
+
+Review of the signed-off circuit
+--------------------------------
+
+The signed-off circuit was reviewed by reading its netlists, benches and
+documents and by short schematic runs with probes at the rail's header and
+clamp, a top-level operating point from a new user's deck, and transients on
+the extracted core at the crossings. E1 to E5 are not fixed yet. The runs that
+already show them are named below, and each open finding stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The LO drivers' rail is not regulated. The header runs in triode and
+       the clamp is off at 1.08 V, so the rail follows VDD (1.042, 1.144 and
+       1.200 V at ss, -40 C for 1.08, 1.2 and 1.32 V) and the gain moves with
+       it (12.30, 12.05 and 11.77 dB).
+     - serious
+     - Not made yet (listed). The rail is to be held by a loop whose pass
+       device supplies what the drivers draw.
+     - ``current_budget`` prints the rail at every corner: 1.078, 1.042,
+       1.036 and 1.036 V at tt, ss_cold, ss_hot and ff_hot.
+   * - E2
+     - The LO chain dumps current through the clamp: 1.73 mA at ff_hot, where
+       the whole circuit draws about 11.8 mW, and the power row is judged at
+       tt only.
+     - serious
+     - Not made yet (listed under ``lo_current``). The project row
+       ``power_ff_hot`` now holds the active power at ff_hot to 12.5 mW.
+     - ``current_budget`` at every corner prints the first stages, the
+       rail's supply, the drivers' draw from the rail and the rest of the
+       rail current; ``power_ff_hot``.
+   * - E3
+     - The top level's operating point with EN high is the LO latch's middle
+       solution: both quad gates at 0.05 V, the IF at VDD and 4.95 mA. A rest
+       state with both phases low would pass ``lo_rest``.
+     - serious
+     - ``lo_rest`` now also counts every sample from 60 to 100 ns in which
+       both phases sit on one side of mid-rail. A ``.nodeset`` on the latch
+       alone did not move the operating point (design notes), so the
+       documented operating point is still open (listed).
+     - ``lo_rest`` at every corner (``lo_buffer_block``).
+   * - E4
+     - Quad, buffer and common-mode loop draw 1.35 mA at tt against the
+       specification's 1.0 mA, and no table shows the plan's figure beside
+       the specification's.
+     - moderate
+     - The README's budget table gives the specification's share, the
+       plan's figure and the measured current at every corner, with the
+       reason for each difference.
+     - ``current_budget`` at every corner.
+   * - E5
+     - Statements false against the netlist: the header's "about 2.4 mA",
+       "the header feeds more than the LO drivers draw", "near 1.05 V", the
+       loop gain of the common-mode loop, and the IF shunt taken with the LO
+       held.
+     - moderate
+     - The rail and LO current figures of the README, the datasheet and the
+       comments of ``cells/lo_supply.spice`` now come from
+       ``current_budget`` at every corner. The loop gain in
+       ``cells/cmfb.spice`` and the IF shunt figure are not corrected yet
+       (listed).
+     - ``current_budget`` at every corner.
+
+Review of the revised plan
+--------------------------
+
+The plan's new parts (the regulated rail and its budget, the rest state, the
+drawn cells' configurations and the macro) were reviewed by hand calculation,
+with no simulation. None of the fixes is built yet, except where a row says
+so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A pass device that carries only the drivers' current has about 1 uA
+       in it while the LO is held, so a compensated loop rings in hold, and
+       the droop at LO start (about 48 mV at 1.32 V) exceeds the stack's
+       margin.
+     - serious
+     - Not made yet (listed). A standing shunt of about 50 uA, the MIM and
+       the compensation are to be sized together.
+     - None yet.
+   * - F2
+     - Six drawn cells' configurations each carrying a whole-circuit gain
+       row would add about 350 CPU-minutes.
+     - serious
+     - Each drawn cell's configuration will hold one row from a short bench
+       of that cell alone. ``make signoff`` starts the core's configuration
+       once the models run has printed its rows, in the cores that its fault
+       phase leaves idle.
+     - CI's wall and CPU time in the README.
+   * - F3
+     - One flat macro would simulate the test word's kit cells in every gain
+       run, and the flow's power grid names VDD where the word runs from
+       VDDT.
+     - serious
+     - Not made yet: the macro is not drawn.
+     - None yet.
+   * - F4
+     - A symmetric latch keeps its middle DC solution under any imbalance
+       weaker than itself.
+     - moderate
+     - The rest state is judged in a transient (``lo_rest``). The
+       documented operating point is open (E3).
+     - ``lo_rest`` at every corner.
+   * - F5
+     - The bias and lo_supply follow gm_en, sw_en and mon_en only, so the
+       test word's LO-only states run the drivers into a dead rail.
+     - moderate
+     - Not made yet (listed with C5).
+     - None yet.

@@ -2,14 +2,14 @@
 
 giefoldmixer is a 2.44 GHz downconversion mixer macro in IHP SG13G2 for a duty-cycled receiver. It uses the 1.2 V MOS devices only and runs from 1.08 V to 1.32 V over -40 C to 85 C. It takes a differential RF input from a 100 ohm source and delivers a differential IF into 2 kohm in parallel with 0.5 pF. It wakes from a power-down of at most 2 uA to full conversion gain within 150 ns.
 
-The RF current is folded through a resonant transformer. A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary, whose drain capacitance (mostly a MIM capacitor on each drain) resonates at 2.44 GHz. The secondary couples the RF current into a common-gate buffer whose centre tap returns through an NMOS sink. The buffer feeds an NMOS commutating quad with PMOS current-source loads, and a common-mode feedback loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a rail near 1.05 V, so the quad switches stay saturated against the IF and the gain follows the transconductor's gm, which the monitor reads.
+The RF current is folded through a resonant transformer. A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary, whose drain capacitance (mostly a MIM capacitor on each drain) resonates at 2.44 GHz. The secondary couples the RF current into a common-gate buffer whose centre tap returns through an NMOS sink. The buffer feeds an NMOS commutating quad with PMOS current-source loads, and a common-mode feedback loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a rail a little under VDD (1.04 to 1.08 V over the corners), so the quad switches stay saturated against the IF and the gain follows the transconductor's gm, which the monitor reads.
 
 ```
  RFP,RFN --|Cc|--> gm_stage --> transformer --> cg_buffer --> quad --> IFP,IFN
                   (CS+cascode,  primary CT=VDD  secondary CT   ^  ^      ^
                    MIM on drain)                = sink drain   |  |   if_load <-- cmfb <-- 0.6 V
  LOP,LON --|Cc|--> lo_buffer (run, hold A, hold B) ------------+  |
-                   drivers on lo_supply (rail near 1.05 V)         |
+                   drivers on lo_supply (rail under VDD)           |
  bias (constant-gm, start-up, fast start, 0.6 V ref) --> every block
  monitor (gm_stage replica --> rppd --> MON)                      |
  EN --> always-on enable cells <-- ctrl (test word, VDDT) <-- TCK, TDI, TLE, TRSTN
@@ -40,7 +40,7 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 806a836 on 2026-12-24 (`signoff run` on both configurations), in which both configurations ended SIGNOFF PASS. The run of commit f247928, with the same circuit, gave the same figures. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
+The figures come from the clean-clone `.ci/run` of commit f5cc9c7 on 2026-12-24 (`signoff run` on both configurations), in which both configurations ended SIGNOFF PASS. The runs of commits 806a836 and f247928, with the same circuit, gave the same figures. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
@@ -75,13 +75,39 @@ The project's own rows, all met in the same run:
 | lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.5 | 79.6 | 80.7 |
 | lo_divide, LO buffer edges against LO periods at 0.15 V peak | at most 0.02 | schematic | 0.004 | 0.004 | 0.004 | 0.004 |
 | lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 4.5 | 1.0 | 5.0 | 2.3 |
-| lo_rest, mid-rail crossings with no LO | 0 | schematic | 0 | 0 | 0 | 0 |
+| lo_rest, mid-rail crossings and samples with both phases on one side, no LO | 0 | schematic | 0 | 0 | 0 | 0 |
+| power_ff_hot, active power at ff_hot | at most 12.5 mW | extracted | | | | 11.79 |
 | powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
 | im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
 The LO buffer's own rows (lo_divide, lo_antiphase, lo_rest, lo_loop_stability) come from its block bench, whose last inverters run from the bench supply, not from lo_supply. The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit f247928) gives a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV (listed). The crossing runs (`make crossings`, doc/crossings.md, commit f247928) miss one row, the running IF common mode at ff, 1.32 V, -40 C (-35.3 mV, listed), and the gain at ff, 1.32 V, 85 C with high-end passives, which missed before, is 10.78 dB.
 
-That run took 33 min 3 s of wall time and 195 CPU-minutes on 8 cores with an empty HOME, and exited 0, which is 3 minutes over the 30 minutes that CI aims at (listed). The run of commit 40b861b, before the LO driver supply, took 25 min 16 s and 144 CPU-minutes. Its faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault. The wakeup bench's shortening is given with its before and after figures in doc/design_notes.md.
+The clean-clone `.ci/run` of commit a632a37, with the same circuit and figures as commit f5cc9c7, took 29 min 34 s of wall time and 204 CPU-minutes on 8 cores with an empty HOME and exited 0, with both configurations at SIGNOFF PASS. `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase (doc/design_notes.md, Simulation time). The margin to the 30 minutes that CI aims at is small, because the same rows took 30% longer in that run than earlier on the same machine. Its faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault. The wakeup bench's shortening is given with its before and after figures in doc/design_notes.md.
+
+## Current budget
+
+The supply current of each block with the LO running, from the current_budget bench on the schematic blocks (`signoff sim signoff/giefoldmixer.toml current_budget --corner CORNER` at every corner, commit f5cc9c7), in mA, beside the specification's share and the plan's figure. The monitor is off. The power row adds the extracted core's wiring, the test word's cells and the enable logic.
+
+| block | specification | plan | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| transconductor | 2.0 | 2.0 | 1.83 | 1.39 | 1.72 | 2.42 |
+| buffer, quad and loads, common-mode loop, stack bias | 1.0 | 1.46 | 1.34 | 1.20 | 1.23 | 1.52 |
+| LO chain: first stages and predrivers | | | 1.51 | 1.17 | 1.19 | 1.86 |
+| LO chain: drivers, from the rail | | | 0.77 | 0.73 | 0.70 | 0.76 |
+| LO chain: rest of the rail's supply (clamp, header reference) | | | 0.86 | 0.03 | 0.18 | 1.73 |
+| LO chain, all | 1.6 | 1.6 | 3.14 | 1.93 | 2.07 | 4.35 |
+| bias (and monitor, when selected) | 0.6 | 0.35 | 0.53 | 0.47 | 0.50 | 0.62 |
+| total | 5.2 | 5.35 | 6.85 | 4.98 | 5.51 | 8.92 |
+| power (mW) | 6.24 | 6.4 | 8.22 | 5.37 | 5.95 | 11.77 |
+
+The differences have these reasons:
+
+- The transconductor's bias holds its gm rather than its current, so the current falls at cold and rises at fast and hot.
+- The buffer takes 1.2 mA instead of the 0.8 mA that the specification's 1.0 mA leaves, so that its clip stays near -10 dBm at the slow corners (design review R2). The common-mode loop takes 0.09 mA and the stack bias 0.06 mA.
+- The LO chain's drivers take what charging the quad's gates costs (C V f, about 0.3 pF x 1.05 V x 2.44 GHz, 0.77 mA), and its first stages and predrivers take about 1.5 mA at tt. The rail's header feeds a current that follows the corner, and the clamp dumps what the drivers leave, up to 1.73 mA at ff_hot (listed as lo_current). A regulated rail is not built yet.
+- The bias takes 0.53 mA against the plan's 0.35 mA. Its branches were not measured apart.
+
+The active power at ff_hot is held by the project row power_ff_hot to the specification's 12.5 mW.
 
 ## Model
 
@@ -155,4 +181,4 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone, which follows the transconductor's gm. It holds because the LO drivers' rail keeps the quad switches saturated, so the circuit's own shunt of the IF, through the common-gate pair, stays between 5.4 and 9.3 kohm over the corners with the quad held (`signoff sim ... if_impedance` at every corner, commit f247928; 2.8 to 9.2 kohm with the LO at VDD). The rail costs supply current: the LO draws 3.1 mA at tt against the plan's 1.6 mA, because the header's surplus goes through the clamp. The rail's level trades gain against the stack's headroom, which is 11.4 mV at ss_hot and ff_hot at the LO peak. The LO phases cross below the middle of the rail (10.5 deg at tt in the monitor samples), and the test word's LO-only states leave the drivers without a rail, because the rail needs the bias (both listed). At the crossings the running IF common mode at ff, 1.32 V, -40 C is 35.3 mV low (doc/crossings.md, listed), and the headroom at the LO peak at ff, 1.08 V, 85 C is 0.3 mV. Under mismatch the running IF common mode spreads with a sigma of 15 mV (doc/monitor_samples.md, listed). The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.
+The monitor predicts the gain from R_mon alone, which follows the transconductor's gm. It holds because the LO drivers' rail keeps the quad switches saturated, so the circuit's own shunt of the IF, through the common-gate pair, stays between 5.4 and 9.3 kohm over the corners with the quad held (`signoff sim ... if_impedance` at every corner, commit f247928; 2.8 to 9.2 kohm with the LO at VDD). The rail is not regulated and costs supply current: it follows VDD at 1.08 V, and the LO chain draws 3.1 mA at tt and 4.4 mA at ff_hot against the plan's 1.6 mA, because the header's surplus goes through the clamp (see Current budget). The rail's level trades gain against the stack's headroom, which is 11.4 mV at ss_hot and ff_hot at the LO peak. The LO phases cross below the middle of the rail (10.5 deg at tt in the monitor samples), and the test word's LO-only states leave the drivers without a rail, because the rail needs the bias (both listed). At the crossings the running IF common mode at ff, 1.32 V, -40 C is 35.3 mV low (doc/crossings.md, listed), and the headroom at the LO peak at ff, 1.08 V, 85 C is 0.3 mV. Under mismatch the running IF common mode spreads with a sigma of 15 mV (doc/monitor_samples.md, listed). The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.

@@ -2,7 +2,7 @@
 
 giefoldmixer is a 2.44 GHz downconversion mixer macro for a duty-cycled receiver in IHP SG13G2. It uses the 1.2 V MOS devices only, runs from 1.08 V to 1.32 V over -40 C to 85 C, and wakes from a power-down of under 2 uA to full conversion gain in 20 to 41 ns over the corners (wakeup row in the results below). The RF input comes from a 100 ohm differential source, and the differential IF drives 2 kohm in parallel with 0.5 pF.
 
-A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary of a lumped 1:1 transformer, which resonates with the drain capacitance at 2.44 GHz. The secondary folds the RF current into a common-gate buffer, whose centre tap returns to VSS through an NMOS sink, and the buffer feeds an NMOS commutating quad with PMOS current-source loads. A common-mode loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a rail near 1.05 V, which a PMOS header and a PMOS clamp one threshold above the common-mode reference provide, so the quad switches stay saturated against the IF. The common-gate pair's output resistance then stays hidden from the IF, and the gain follows the transconductor's gm, which the monitor reads. The core (transconductor, buffer, quad and IF loads) is drawn, and every figure of the whole circuit below comes with that core extracted.
+A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary of a lumped 1:1 transformer, which resonates with the drain capacitance at 2.44 GHz. The secondary folds the RF current into a common-gate buffer, whose centre tap returns to VSS through an NMOS sink, and the buffer feeds an NMOS commutating quad with PMOS current-source loads. A common-mode loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a rail of 1.04 to 1.08 V over the corners, fed by a PMOS header and held down by a PMOS clamp one threshold above the common-mode reference where the header gives more than the drivers draw, so the quad switches stay saturated against the IF. The common-gate pair's output resistance then stays hidden from the IF, and the gain follows the transconductor's gm, which the monitor reads. The core (transconductor, buffer, quad and IF loads) is drawn, and every figure of the whole circuit below comes with that core extracted.
 
 ## Operating conditions
 
@@ -32,7 +32,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 806a836 on 2026-12-24, which ran `signoff run` on both configurations, and both ended SIGNOFF PASS. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it. The run of commit f247928, with the same circuit, gave the same figures. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
+Every figure below comes from the clean-clone `.ci/run` of commit f5cc9c7 on 2026-12-24 (the same figures as the run of commit 806a836), which ran `signoff run` on both configurations, and both ended SIGNOFF PASS. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it. The run of commit f247928, with the same circuit, gave the same figures. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,8 @@ The project adds rows of its own, all met in the same run.
 | lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.5 | 79.6 | 80.7 |
 | lo_divide, LO buffer edges against LO periods at 0.15 V peak | at most 0.02 | schematic | 0.004 | 0.004 | 0.004 | 0.004 |
 | lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 4.5 | 1.0 | 5.0 | 2.3 |
-| lo_rest, mid-rail crossings with no LO | 0 | schematic | 0 | 0 | 0 | 0 |
+| lo_rest, mid-rail crossings and samples with both phases on one side, no LO | 0 | schematic | 0 | 0 | 0 | 0 |
+| power_ff_hot, active power at ff_hot | at most 12.5 mW | extracted | | | | 11.79 |
 | powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
 | im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
@@ -77,19 +78,7 @@ In the monitor's runs of the same CI run, the LO drivers' rail sits at 1.072 V a
 
 ## Current budget
 
-The supply current at tt, from the current_budget bench on the schematic blocks (`signoff sim signoff/giefoldmixer.toml current_budget --corner tt`, commit 2f3996e, with the same circuit as commit f247928), is given below with the monitor off. The whole circuit draws 8.26 mW in the power row, which adds the extracted core's wiring, the test word's cells and the enable logic.
-
-| block | current (mA) |
-|---|---|
-| transconductor | 1.83 |
-| buffer, quad and IF loads | 1.20 |
-| common-mode loop | 0.09 |
-| stack bias | 0.06 |
-| both LO buffers with lo_supply | 3.14 |
-| bias | 0.53 |
-| total | 6.85 (8.22 mW at 1.2 V) |
-
-The LO draws more than the 1.6 mA that the plan allowed. Each phase drives the gates of two 48 um quad switches, and lo_supply's header feeds about 2.4 mA into the rail, of which the clamp takes what the drivers leave.
+The README's Current budget section gives the supply current of each block at every corner beside the specification's share and the plan's figure, with the reason for each difference (current_budget at every corner, commit f5cc9c7). At tt the whole circuit draws 6.85 mA on the schematic blocks, and the LO chain takes 3.14 mA of it against the plan's 1.6 mA, because the rail's clamp dumps what the drivers leave of the header's current (0.86 mA at tt, 1.73 mA at ff_hot).
 
 ## Layout
 

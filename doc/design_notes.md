@@ -46,6 +46,8 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
 
+**CI ran 33 minutes against its aim of 30.** The two configurations ran one after the other. Run alone at commit 6a48bb2, the models configuration took 22 min 24 s and 141 CPU-minutes (rows 994 s, faults 350 s) and the core configuration 4 min 21 s and 15 CPU-minutes. While the models run's fault phase reruns the model at four corners, about half the cores sit idle. Starting both configurations at once was tried first (commit f5cc9c7): the clean-clone `.ci/run` took 35 min 11 s and 226 CPU-minutes, because the core's four conversion runs slowed the models run's rows to 1600 s while every core was already busy. `make signoff` now starts the other configurations only once the models run has printed its rows, so they fill the cores of its fault phase. The clean-clone `.ci/run` of commit a632a37 then took 29 min 34 s and 204 CPU-minutes, with the models run's rows at 1295 s. The same rows took 994 s earlier in the day on the same machine, so the machine's own speed moved the time by about 30%, and the margin to 30 minutes is small.
+
 ## Test word
 
 **The first monitor command read MON at 0.45 uV.** It ran ngspice from the project root, so d_cosim found no Icarus image at `./ctrl.vvp`, printed "mismatched XSPICE/co-simulator input counts: 4/0" and left the word at zero. The command now runs each deck in its own run folder and fails on that message.
@@ -75,6 +77,8 @@ Each entry is a failure met while the first cut was built, with its cause and it
 **The LO buffer did not toggle at ss_cold and ran at 63 to 71% duty at ss_hot.** Its first inverter sits below threshold at 1.08 V and -40 C, and the chain had a fan-out of 4. The feedback resistor now comes from node d, three inversions on, so it holds the mean of d at the bias of a. The duty is 50.7 to 52.3% at every corner (lo_buffer_block). A side effect is that the buffer runs as a ring oscillator of about 0.2 mA when run is high and no LO is applied.
 
 **A settling measure voided its run.** `meas ... cross=last` prints an error when there is no crossing, and any ngspice error voids a run. Settling is computed from vector expressions instead.
+
+**A .nodeset on the LO latch did not move the top level's operating point (design review E3).** A scratch deck took the whole circuit's `op` at tt with the conversion stimulus and `.nodeset` on the latch nodes (xdut.xlo.dp and dm, then also the quad gates), with itl1 up to 5000. Newton did not converge from the nodeset, and ngspice fell back to dynamic gmin stepping, or to source stepping with gminsteps=0, which ignore the nodeset. Each time the op landed on the middle solution: dp and dm at 0.598 V, both quad gates at 0.0495 V, the IF at VDD and 4.95 mA. With both stepping methods off the transient fallback failed with "timestep too small". The documented operating point of the top level stays open (listed), and the rest state is judged in a transient instead: lo_rest now also counts the samples from 60 to 100 ns in which both phases sit on one side of mid-rail, and reads 0 at every corner (lo_buffer_block, commit f5cc9c7).
 
 ## Block figures
 
