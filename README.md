@@ -82,7 +82,7 @@ The project's own rows, all met in the same run:
 
 The LO buffer's own rows (lo_divide, lo_antiphase, lo_rest, lo_loop_stability) come from its block bench, whose last inverters run from the bench supply, not from lo_supply. The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit f247928) gives a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV (listed). The crossing runs (`make crossings`, doc/crossings.md, commit f247928) miss one row, the running IF common mode at ff, 1.32 V, -40 C (-35.3 mV, listed), and the gain at ff, 1.32 V, 85 C with high-end passives, which missed before, is 10.78 dB.
 
-The clean-clone `.ci/run` of commit a632a37, with the same circuit and figures as commit f5cc9c7, took 29 min 34 s of wall time and 204 CPU-minutes on 8 cores with an empty HOME and exited 0, with both configurations at SIGNOFF PASS. `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase (doc/design_notes.md, Simulation time). The margin to the 30 minutes that CI aims at is small, because the same rows took 30% longer in that run than earlier on the same machine. Its faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault. The wakeup bench's shortening is given with its before and after figures in doc/design_notes.md.
+The clean-clone `.ci/run` of commit a632a37, with the same circuit and figures as commit f5cc9c7, took 29 min 34 s of wall time and 204 CPU-minutes on 8 cores with an empty HOME and exited 0, with both configurations at SIGNOFF PASS. `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase (doc/design_notes.md, Simulation time). The clean-clone run of commit ae85f5a, with the same benches, took 31 min 41 s and 217 CPU-minutes, so the 30 minutes that CI aims at is not held reliably (listed as ci_time). The models run's rows took 994 s alone earlier the same day and 1295 and 1391 s in these two runs, so the machine's own speed moves the time by about 40%. Its faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault. The wakeup bench's shortening is given with its before and after figures in doc/design_notes.md.
 
 ## Current budget
 

@@ -46,7 +46,7 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **d_cosim runs once in a deck.** A second analysis in the same deck (an `op` before a `tran`, or a `reset`) stops the co-simulation with "mismatched XSPICE/co-simulator input counts: 4/0", and the operating point of the following run is wrong. The wakeup bench, which needs a reference run and a wake run, uses the idle view. The monitor bench is a command that runs two decks: the readings with the test word under d_cosim and the LO at rest, and the gain run of the same sample with the idle view. The two views hold the same transistors in the same order, so a mismatch sample draws the same values in both.
 
-**CI ran 33 minutes against its aim of 30.** The two configurations ran one after the other. Run alone at commit 6a48bb2, the models configuration took 22 min 24 s and 141 CPU-minutes (rows 994 s, faults 350 s) and the core configuration 4 min 21 s and 15 CPU-minutes. While the models run's fault phase reruns the model at four corners, about half the cores sit idle. Starting both configurations at once was tried first (commit f5cc9c7): the clean-clone `.ci/run` took 35 min 11 s and 226 CPU-minutes, because the core's four conversion runs slowed the models run's rows to 1600 s while every core was already busy. `make signoff` now starts the other configurations only once the models run has printed its rows, so they fill the cores of its fault phase. The clean-clone `.ci/run` of commit a632a37 then took 29 min 34 s and 204 CPU-minutes, with the models run's rows at 1295 s. The same rows took 994 s earlier in the day on the same machine, so the machine's own speed moved the time by about 30%, and the margin to 30 minutes is small.
+**CI ran 33 minutes against its aim of 30.** The two configurations ran one after the other. Run alone at commit 6a48bb2, the models configuration took 22 min 24 s and 141 CPU-minutes (rows 994 s, faults 350 s) and the core configuration 4 min 21 s and 15 CPU-minutes. While the models run's fault phase reruns the model at four corners, about half the cores sit idle. Starting both configurations at once was tried first (commit f5cc9c7): the clean-clone `.ci/run` took 35 min 11 s and 226 CPU-minutes, because the core's four conversion runs slowed the models run's rows to 1600 s while every core was already busy. `make signoff` now starts the other configurations only once the models run has printed its rows, so they fill the cores of its fault phase. The clean-clone `.ci/run` of commit a632a37 then took 29 min 34 s and 204 CPU-minutes, with the models run's rows at 1295 s. The same rows took 994 s earlier in the day on the same machine. The clean-clone run of commit ae85f5a, with the same benches, took 31 min 41 s and 217 CPU-minutes with the rows at 1391 s, so the machine's own speed moves the time by about 40% and the aim is not held reliably. What remains is to cut the benches' CPU time, which this change did not do.
 
 ## Test word
 
