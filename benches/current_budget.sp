@@ -89,7 +89,6 @@ let lo_chain_ma = lo_ma + los_ma
 echo "drivers_ma = $&drivers_ma"
 echo "rail_shunt_ma = $&rail_shunt_ma"
 echo "lo_chain_ma = $&lo_chain_ma"
-echo "rail_v = $&rail_v"
 meas tran vsup avg v(vdd_bias) from=$&t_start to=$&t_end
 let power_mw = total_ma * vsup
 echo "total_ma = $&total_ma"
