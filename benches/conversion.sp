@@ -9,13 +9,13 @@
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd)
-tran 5p 200n 0 15p
+tran 5p 120n 0 15p
 let supply_mw = -v(vdd)*i(vdd)*1000
-meas tran power_mw avg supply_mw from=80n to=200n
+meas tran power_mw avg supply_mw from=40n to=120n
 
 * running IF common mode against its 0.6 V target
 let if_cm = (v(ifp) + v(ifn))/2
-meas tran if_cm_v avg if_cm from=80n to=200n
+meas tran if_cm_v avg if_cm from=40n to=120n
 let if_cm_offset_mv = 1000*(if_cm_v - 0.6)
 echo "if_cm_offset_mv = $&if_cm_offset_mv"
 

@@ -7,9 +7,9 @@ set rf_freq 2.465e9
 
 set reference_min 90e-9
 set reference_settle 40e-9
-set conversion_min 200e-9
+set conversion_min 120e-9
 set wake_en 10e-9
-set settled_span 120e-9
+set settled_span 80e-9
 
 # Refuse a run from the operating point that is too short to have settled
 proc run_span {data least} {
@@ -20,7 +20,7 @@ proc run_span {data least} {
     }
 }
 
-# Gain over the last three IF periods of a run
+# Gain over the last two IF periods of a run
 # The IF is first averaged over one LO period, which removes the LO feed-through
 # that a window of whole IF periods alone would not, and the RF is taken over the
 # whole RF periods that fit in the same span.

@@ -184,7 +184,7 @@ plot "@DATA@" using 1:2 with linespoints pointtype 7 title "tt, 25 MHz IF", \
     }
     write $base.md [format {# Gain compression
 
-The conversion gain of the whole transistor circuit (extracted core) falls 1 dB below its value at %s dBm at an RF input level of %.1f dBm at tt. The gain is measured as in the conversion bench (25 MHz IF, the last 120 ns of a 200 ns run, averaged over each LO period), with the RF amplitude set for each level.
+The conversion gain of the whole transistor circuit (extracted core) falls 1 dB below its value at %s dBm at an RF input level of %.1f dBm at tt. The gain is measured as in the conversion bench (25 MHz IF, the last 80 ns of a 120 ns run, averaged over each LO period), with the RF amplitude set for each level.
 
 ![Conversion gain against RF input level](gain_compression.png)
 

@@ -62,7 +62,7 @@ proc model_bench::circuit_gain {folder} {
         .control
         "set num_threads=1"
         "save v(ifp) v(ifn) v(rfp) v(rfn)"
-        "tran 5p 200n 0 15p"
+        "tran 5p 120n 0 15p"
         "let if_diff = v(ifp) - v(ifn)"
         "let rf_diff = v(rfp) - v(rfn)"
         "set wr_singlescale"

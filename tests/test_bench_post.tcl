@@ -38,7 +38,7 @@ proc post {bench folder} {
 set if_amp 0.05
 set gain_expected [expr {20.0 * log10($if_amp / $rf_amp)}]
 set steady [list tau [list expr $if_amp]]
-lassign [mixer_wave 200e-9 -1.0 $steady] conv_t conv_if conv_rf
+lassign [mixer_wave 120e-9 -1.0 $steady] conv_t conv_if conv_rf
 
 test "conversion gain picks the columns by name" {
     set folder [file join $::scratch swapped]
@@ -75,10 +75,10 @@ test "conversion data cut inside a number fails" {
     check {[string match "*cut short*" $output]} $output
 }
 
-test "a conversion run cut to 150 ns fails" {
+test "a conversion run cut to 100 ns fails" {
     set folder [file join $::scratch short_conversion]
     file mkdir $folder
-    lassign [mixer_wave 150e-9 -1.0 $::steady] short_t short_if short_rf
+    lassign [mixer_wave 100e-9 -1.0 $::steady] short_t short_if short_rf
     write_wave [file join $folder conversion.dat] {time if_diff rf_diff} $short_t $short_if $short_rf
     lassign [post conversion $folder] code output
     check {$code != 0} $output
