@@ -100,7 +100,7 @@ model-spectrum:
 test:
 	tclsh tests/run_tests.tcl
 
-## signoff: signoff run on every configuration in signoff/, logs in build/logs/ [29 to 32 min, 204 to 217 CPU-min on 8 cores]
+## signoff: signoff run on every configuration in signoff/, logs in build/logs/ [26 min, 179 CPU-min on 8 cores]
 # Start the other configurations once the models run has finished its rows,
 # because its fault phase leaves cores idle and its rows fill all of them.
 signoff: build

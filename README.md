@@ -40,18 +40,18 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit f5cc9c7 on 2026-12-24 (`signoff run` on both configurations), in which both configurations ended SIGNOFF PASS. The runs of commits 806a836 and f247928, with the same circuit, gave the same figures. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
+The figures come from the clean-clone `.ci/run` of commit 92e17bb on 2026-12-24 (`signoff run` on both configurations), in which both configurations ended SIGNOFF PASS. That commit shortened the whole-circuit conversion runs to 120 ns, which moved no figure of the table by more than 0.02 dB against the run of commit f5cc9c7. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
 | gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
 | gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
-| function, gain after wake-up | at least 8 dB | extracted | 11.75 | 11.62 | 10.90 | 12.72 | yes |
+| function, gain after wake-up | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.72 | yes |
 | wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 20.0 | 41.0 | 34.8 | 22.0 | yes |
 | powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted | | | | 0.94 | yes |
 | power, LO buffers included | at most 12.5 mW | extracted | 8.26 | | | | yes |
 | iip3, referred to 100 ohm | at least -12 dBm | model | -3.18 | 0.61 | -1.56 | -3.52 | yes |
-| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.140 | 0.025 | 0.007 | 0.152 | yes |
+| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.141 | 0.024 | 0.007 | 0.151 | yes |
 | monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.00 | 0.59 | 0.06 | 0.14 | yes |
 | monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 1.06 (worst) | | | | yes |
 | cmfb_stability, phase margin | at least 45 deg | schematic | 53.0 | 55.3 | 57.8 | 50.9 | yes |
@@ -82,7 +82,7 @@ The project's own rows, all met in the same run:
 
 The LO buffer's own rows (lo_divide, lo_antiphase, lo_rest, lo_loop_stability) come from its block bench, whose last inverters run from the bench supply, not from lo_supply. The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit f247928) gives a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV (listed). The crossing runs (`make crossings`, doc/crossings.md, commit f247928) miss one row, the running IF common mode at ff, 1.32 V, -40 C (-35.3 mV, listed), and the gain at ff, 1.32 V, 85 C with high-end passives, which missed before, is 10.78 dB.
 
-The clean-clone `.ci/run` of commit a632a37, with the same circuit and figures as commit f5cc9c7, took 29 min 34 s of wall time and 204 CPU-minutes on 8 cores with an empty HOME and exited 0, with both configurations at SIGNOFF PASS. `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase (doc/design_notes.md, Simulation time). The clean-clone run of commit ae85f5a, with the same benches, took 31 min 41 s and 217 CPU-minutes, so the 30 minutes that CI aims at is not held reliably (listed as ci_time). The models run's rows took 994 s alone earlier the same day and 1295 and 1391 s in these two runs, so the machine's own speed moves the time by about 40%. Its faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault. The wakeup bench's shortening is given with its before and after figures in doc/design_notes.md.
+The clean-clone `.ci/run` of commit 92e17bb took 25 min 52 s of wall time and 179 CPU-minutes on 8 cores with an empty HOME and exited 0, with both configurations at SIGNOFF PASS. The models run's rows took 1175 s and its faults 357 s. The same benches before the conversion runs were shortened took 29 min 34 s and 31 min 41 s (commits a632a37 and ae85f5a), because the conversion transient runs 22 times in each CI run: four corners each in the conversion and model benches and fourteen runs of the monitor bench (doc/design_notes.md, Simulation time). `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase. The machine's own speed moves the time by up to about 40% (the models rows took 994 s alone and 1295 to 1391 s in other CI runs of the same day). The faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault.
 
 ## Current budget
 
@@ -152,7 +152,7 @@ Two commands cover normal use. `make conversion CORNER=ss_hot` runs one bench at
 
 A bench run leaves its deck, log and data in `build/signoff/giefoldmixer.sim.BENCH/spec/BENCH/CORNER/`, and `signoff run signoff/NAME.toml` leaves `build/signoff/NAME/report.json` with `spec/table.md` and `spec/values.csv`. The layout is drawn into `build/gds/mixer_core.gds` by `make layout`, and `doc/mixer_core_layout.png` by `make layout-png`.
 
-The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over the last 120 ns of a 200 ns run from the operating point. The IF is first averaged over one LO period, so that the LO feed-through drops out, and its 25 MHz amplitude is then fitted over three whole IF periods, with the RF fitted over the whole RF periods of the same span. It is taken without trim.
+The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over the last 80 ns of a 120 ns run from the operating point. The IF is first averaged over one LO period, so that the LO feed-through drops out, and its 25 MHz amplitude is then fitted over two whole IF periods, with the RF fitted over the whole RF periods of the same span. It is taken without trim.
 
 ## Using the project
 

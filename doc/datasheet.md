@@ -32,18 +32,18 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit f5cc9c7 on 2026-12-24 (the same figures as the run of commit 806a836), which ran `signoff run` on both configurations, and both ended SIGNOFF PASS. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it. The run of commit f247928, with the same circuit, gave the same figures. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
+Every figure below comes from the clean-clone `.ci/run` of commit 92e17bb on 2026-12-24, which ran `signoff run` on both configurations, and both ended SIGNOFF PASS. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
 | gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
 | gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
-| function, gain after wake-up | at least 8 dB | extracted | 11.75 | 11.62 | 10.90 | 12.72 | yes |
+| function, gain after wake-up | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.72 | yes |
 | wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 20.0 | 41.0 | 34.8 | 22.0 | yes |
 | powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted | | | | 0.94 | yes |
 | power, LO buffers included | at most 12.5 mW | extracted | 8.26 | | | | yes |
 | iip3, referred to 100 ohm | at least -12 dBm | model | -3.18 | 0.61 | -1.56 | -3.52 | yes |
-| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.140 | 0.025 | 0.007 | 0.152 | yes |
+| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.141 | 0.024 | 0.007 | 0.151 | yes |
 | monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.00 | 0.59 | 0.06 | 0.14 | yes |
 | monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 1.06 (worst) | | | | yes |
 | cmfb_stability, phase margin | at least 45 deg | schematic | 53.0 | 55.3 | 57.8 | 50.9 | yes |
@@ -147,4 +147,4 @@ With mon_en set and EN high, MON carries the current of a 1:4 replica of one tra
 
 ## How the figures are made
 
-The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, with RF at 2.465 GHz and -30 dBm from 100 ohm. It is taken over the last 120 ns of a 200 ns run that starts from the operating point, after the IF is averaged over one LO period, and without trim. The wake-up time runs from EN until the IF envelope stays within 1 dB of the final amplitude, which a second run from the operating point with EN high provides. IIP3 comes from the real-number model (`model/mixer_signal.sv`) with parameters fitted to block runs at each corner, after a check of the 3:1 slope over -40 to -30 dBm. A transistor two-tone run at tt gives -4.05 dBm against the model's -3.18 dBm (`make two-tone`, doc/two_tone.md, commit 71f388b).
+The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, with RF at 2.465 GHz and -30 dBm from 100 ohm. It is taken over the last 80 ns of a 120 ns run that starts from the operating point, after the IF is averaged over one LO period, and without trim. The wake-up time runs from EN until the IF envelope stays within 1 dB of the final amplitude, which a second run from the operating point with EN high provides. IIP3 comes from the real-number model (`model/mixer_signal.sv`) with parameters fitted to block runs at each corner, after a check of the 3:1 slope over -40 to -30 dBm. A transistor two-tone run at tt gives -4.05 dBm against the model's -3.18 dBm (`make two-tone`, doc/two_tone.md, commit 71f388b).

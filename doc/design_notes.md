@@ -48,7 +48,7 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **CI ran 33 minutes against its aim of 30.** The two configurations ran one after the other. Run alone at commit 6a48bb2, the models configuration took 22 min 24 s and 141 CPU-minutes (rows 994 s, faults 350 s) and the core configuration 4 min 21 s and 15 CPU-minutes. While the models run's fault phase reruns the model at four corners, about half the cores sit idle. Starting both configurations at once was tried first (commit f5cc9c7): the clean-clone `.ci/run` took 35 min 11 s and 226 CPU-minutes, because the core's four conversion runs slowed the models run's rows to 1600 s while every core was already busy. `make signoff` now starts the other configurations only once the models run has printed its rows, so they fill the cores of its fault phase. The clean-clone `.ci/run` of commit a632a37 then took 29 min 34 s and 204 CPU-minutes, with the models run's rows at 1295 s. The same rows took 994 s earlier in the day on the same machine. The clean-clone run of commit ae85f5a, with the same benches, took 31 min 41 s and 217 CPU-minutes with the rows at 1391 s, so the machine's own speed moves the time by about 40% and the aim is not held reliably. What remains is to cut the benches' CPU time, which this change did not do.
 
-**The conversion transient ran 22 times in every CI run, twice as long as it needed.** The conversion bench, the model bench's whole-circuit run and the monitor bench's gain run (four corners and ten mismatch samples) all ran 200 ns from the operating point and took the gain over the last 120 ns. On the 200 ns data of all four corners (scratch copy of commit e9ecb4d with the common mode and supply power written out), the gain over one IF period from 20 ns agreed with the 80 to 200 ns figure within 0.003 dB, the IF common mode was within 0.5 mV by 20 ns and within 0.1 mV by 40 ns, and the power within 0.01 mW. The three runs now last 120 ns, and the gain, common mode, power, IF offset and LO phases are taken over the last two IF periods, from 40 to 120 ns, so the settling has twice the margin seen. The post script refuses a run under 120 ns. The wakeup bench keeps its 200 ns wake run, whose settled gain is now taken over its last two IF periods. With `signoff sim ... conversion`, eight simulations side by side: before (e9ecb4d, tt) 280 CPU-seconds, 11.757 dB; after 169 CPU-seconds, 11.758 / 11.641 / 10.912 / 12.726 dB at tt / ss_cold / ss_hot / ff_hot against 11.757 / 11.639 / 10.913 / 12.726 dB, and IF common mode -11.49 / -4.49 / 13.07 / 11.44 mV against -11.50 / -4.45 / 13.10 / 11.43 mV.
+**The conversion transient ran 22 times in every CI run, twice as long as it needed.** The conversion bench, the model bench's whole-circuit run and the monitor bench's gain run (four corners and ten mismatch samples) all ran 200 ns from the operating point and took the gain over the last 120 ns. On the 200 ns data of all four corners (scratch copy of commit e9ecb4d with the common mode and supply power written out), the gain over one IF period from 20 ns agreed with the 80 to 200 ns figure within 0.003 dB, the IF common mode was within 0.5 mV by 20 ns and within 0.1 mV by 40 ns, and the power within 0.01 mW. The three runs now last 120 ns, and the gain, common mode, power, IF offset and LO phases are taken over the last two IF periods, from 40 to 120 ns, so the settling has twice the margin seen. The post script refuses a run under 120 ns. The wakeup bench keeps its 200 ns wake run, whose settled gain is now taken over its last two IF periods. With `signoff sim ... conversion`, eight simulations side by side: before (e9ecb4d, tt) 280 CPU-seconds, 11.757 dB; after 169 CPU-seconds, 11.758 / 11.641 / 10.912 / 12.726 dB at tt / ss_cold / ss_hot / ff_hot against 11.757 / 11.639 / 10.913 / 12.726 dB, and IF common mode -11.49 / -4.49 / 13.07 / 11.44 mV against -11.50 / -4.45 / 13.10 / 11.43 mV. The clean-clone `.ci/run` of commit 92e17bb then took 25 min 52 s and 179 CPU-minutes, against 29 min 34 s and 204 CPU-minutes for commit a632a37 with the same benches otherwise.
 
 ## Test word
 
