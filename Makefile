@@ -8,10 +8,11 @@ SIM = signoff sim $(CONFIG)
 BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block \
 	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup gm_block bias_loop rf_common_mode \
 	lo_loop stack_headroom current_budget if_impedance model noise
+LAYOUT_CELLS := mixer_core
 CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop cmfb_step stack_headroom ctrl_gates conversion
 
 .PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
-	crossings corner-check $(BENCHES) powerdown logic flow two-tone compression wakeup-plot model-spectrum
+	crossings corner-check $(BENCHES) powerdown logic flow two-tone compression wakeup-plot model-spectrum FORCE
 
 ## help: list the targets (the default)
 help:
@@ -36,13 +37,20 @@ build/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 build/ctrl_gates.spice: build/ctrl_synth.v scripts/ctrl_netlist.tcl
 	tclsh scripts/ctrl_netlist.tcl build/ctrl_synth.v $@
 
-## layout: draw the mixer core into build/gds/mixer_core.gds [2 s]
-layout:
-	$(PYTHON) layout/mixer_core.py
+## layout: draw each cell of LAYOUT_CELLS with layout/CELL.py into build/gds/CELL.gds [2 s]
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-## layout-png: draw doc/mixer_core_layout.png from the layout [5 s]
-layout-png: layout
-	$(PYTHON) layout/plot.py build/gds/mixer_core.gds doc/mixer_core_layout.png
+# Redraw on every call, because a drawing also follows the cell files and the kit
+build/gds/%.gds: layout/%.py FORCE
+	$(PYTHON) $<
+
+## layout-png: draw doc/CELL_layout.png with axes in um for each cell of LAYOUT_CELLS [5 s]
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds
+	$(PYTHON) layout/plot.py $< $@
+
+FORCE:
 
 ## transformer: resize the transformer and rewrite cells/transformer.spice [1 s]
 transformer:

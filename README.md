@@ -150,7 +150,7 @@ You need ngspice 45 with the XSPICE code models and Icarus support, Icarus Veril
 
 Two commands cover normal use. `make conversion CORNER=ss_hot` runs one bench at one corner and prints its figures, and `make check` builds everything from source, runs the tests and signs off every configuration. `make help` lists every target with its CPU time at tt and the benches that `make BENCH CORNER=...` takes.
 
-A bench run leaves its deck, log and data in `build/signoff/giefoldmixer.sim.BENCH/spec/BENCH/CORNER/`, and `signoff run signoff/NAME.toml` leaves `build/signoff/NAME/report.json` with `spec/table.md` and `spec/values.csv`. The layout is drawn into `build/gds/mixer_core.gds` by `make layout`, and `doc/mixer_core_layout.png` by `make layout-png`.
+A bench run leaves its deck, log and data in `build/signoff/giefoldmixer.sim.BENCH/spec/BENCH/CORNER/`, and `signoff run signoff/NAME.toml` leaves `build/signoff/NAME/report.json` with `spec/table.md` and `spec/values.csv`. The layout is drawn into `build/gds/mixer_core.gds` by `make layout`, and `doc/mixer_core_layout.png`, with axes in um, by `make layout-png`. Each drawn cell has its own script `layout/CELL.py` on the shared helpers of `layout/draw.py` and is named in `LAYOUT_CELLS` in the Makefile, which gives it both targets.
 
 The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over the last 120 ns of a 200 ns run from the operating point. The IF is first averaged over one LO period, so that the LO feed-through drops out, and its 25 MHz amplitude is then fitted over three whole IF periods, with the RF fitted over the whole RF periods of the same span. It is taken without trim.
 
