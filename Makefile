@@ -7,12 +7,12 @@ CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^n
 SIM = signoff sim $(CONFIG)
 BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block \
 	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup gm_block bias_loop rf_common_mode \
-	lo_loop stack_headroom current_budget if_impedance model noise
+	lo_loop stack_headroom current_budget if_impedance model noise top_op lo_states
 LAYOUT_CELLS := mixer_core
 CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop cmfb_step stack_headroom ctrl_gates conversion
 
 .PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
-	crossings corner-check $(BENCHES) powerdown logic flow two-tone compression wakeup-plot model-spectrum FORCE
+	crossings supply-cold corner-check $(BENCHES) powerdown logic flow two-tone compression wakeup-plot model-spectrum FORCE
 
 ## help: list the targets (the default)
 help:
@@ -84,9 +84,14 @@ monitor-fit: build
 monitor-samples: build
 	tclsh scripts/monitor_samples.tcl -samples 30 -out doc/monitor_samples.md
 
-## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [60 CPU-min, 30 min on 8 cores]
+## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [85 CPU-min, 30 min on 8 cores]
 crossings: build
 	tclsh scripts/crossings.tcl -out doc/crossings.md $(CROSSING_BENCHES)
+
+## supply-cold: conversion at ss, -40 C for 1.08, 1.2 and 1.32 V, into doc/supply_cold.md [9 CPU-min]
+supply-cold: build
+	tclsh scripts/crossings.tcl -config benches/supply_cold.toml -title "Supply sweep at slow and cold" \
+		-target supply-cold -out doc/supply_cold.md conversion
 
 ## two-tone: one transistor two-tone run at tt beside the model, into doc/two_tone.md [15 CPU-min]
 two-tone: build

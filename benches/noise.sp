@@ -10,6 +10,7 @@
 * the LO buffers held static through the test word (lo_hold, lo_phase). The post script
 * refers the noise ahead of the quad to the source over both sidebands, and the noise
 * behind it through a conversion gain of 2/pi times the held-state gain.
+.param lo_on_bit=0
 .param lo_hold_bit=1
 .param lo_phase_bit=0
 

@@ -37,6 +37,9 @@ xg6 g_lo_hold w_lo_hold valid VDD VSS sg13g2_and2_1
 xg7 g_lo_phase w_lo_phase valid VDD VSS sg13g2_and2_1
 
 * block enables
+* The LO chain is on while it runs or holds, and its rail and the bias follow it, so
+* the test word's LO-only states drive the quad from a live rail. The rail also stays
+* up while the stack is on, because the stack's replica takes it as the LO high level.
 xe1 gm_req_n EN g_gm_on VDD VSS sg13g2_nor2_1
 xe2 gm_en gm_req_n g_gm_off VDD VSS sg13g2_nor2_1
 xe3 sw_req_n EN g_sw_on VDD VSS sg13g2_nor2_1
@@ -46,8 +49,10 @@ xe6 lo_run lo_req_n g_lo_hold VDD VSS sg13g2_nor2_1
 xe7 hold_n g_lo_hold VDD VSS sg13g2_inv_1
 xe8 hold_p g_lo_phase hold_n VDD VSS sg13g2_nor2_1
 xe9 hold_m g_lo_hold g_lo_phase VDD VSS sg13g2_and2_1
-xe10 any_n gm_en sw_en g_mon_en VDD VSS sg13g2_nor3_1
-xe11 bias_en any_n VDD VSS sg13g2_inv_1
+xe10 lo_en lo_req_n hold_n VDD VSS sg13g2_nand2_1
+xe11 any_n gm_en sw_en g_mon_en lo_en VDD VSS sg13g2_nor4_1
+xe12 bias_en any_n VDD VSS sg13g2_inv_1
+xe13 rail_en lo_en sw_en VDD VSS sg13g2_or2_1
 
 * bias
 xbias VDD VSS bias_en ib_gm ib_sink ib_cg vref fs ib_lo bias
@@ -59,7 +64,7 @@ xtr dp dn VDD sp sn ct transformer
 xcmfb VDD VSS sw_en IFP IFN vref ib_sink vgl cmfb
 
 * LO buffers
-xlos VDD VSS bias_en ib_lo vref lo_rail lo_supply
+xlos VDD VSS rail_en ib_lo vref lo_rail lo_supply
 xlo VDD VSS LOP LON lo_run hold_p hold_m lo_p lo_m lo_rail lo_buffer
 
 * monitor

@@ -2,7 +2,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set config benches/crossings.toml
-set corners {ss_cold_typ ff_hot_low ff_cold_high ss_passives_bcs ff_passives_wcs}
+set title "Crossing runs"
+set target crossings
 
 # Read the corner settings from the configuration
 proc corner_settings {name} {
@@ -21,6 +22,24 @@ proc corner_settings {name} {
         }
     }
     error "corner $name is not in $::config"
+}
+
+# List the corners that the configuration itself adds
+proc own_corners {} {
+    set channel [open [file join $::root $::config] r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        if {![regexp -line {^name = "([^"]+)"} $block -> name]} {
+            error "a corner of $::config has no name"
+        }
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        error "$::config adds no corner"
+    }
+    return $names
 }
 
 # Start one bench at one corner in the background
@@ -64,20 +83,27 @@ proc main {argv} {
         set word [lindex $argv $i]
         if {$word eq "-out"} {
             set out [lindex $argv [incr i]]
+        } elseif {$word eq "-config"} {
+            set ::config [lindex $argv [incr i]]
+        } elseif {$word eq "-title"} {
+            set ::title [lindex $argv [incr i]]
+        } elseif {$word eq "-target"} {
+            set ::target [lindex $argv [incr i]]
         } else {
             lappend benches $word
         }
     }
     if {$out eq "" || [llength $benches] == 0} {
-        error "usage: crossings.tcl -out FILE BENCH ..."
+        error "usage: crossings.tcl -out FILE ?-config FILE -title TEXT -target NAME? BENCH ..."
     }
     cd $::root
+    set ::corners [own_corners]
     set commit [exec git rev-parse --short HEAD]
     if {[exec git status --porcelain --untracked-files=no] ne ""} {
         append commit " with uncommitted changes"
     }
 
-    # Run each bench at the five crossings at once, one ngspice run for each
+    # Run each bench at every corner at once, one ngspice run for each
     set results {}
     set misses 0
     foreach bench $benches {
@@ -95,8 +121,8 @@ proc main {argv} {
     }
 
     # Write the summary
-    set lines [list "# Crossing runs" "" \
-        "Written by `make crossings` (scripts/crossings.tcl) from `signoff sim $::config` on commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each block's shortest bench ran once at each crossing. A row marked missed is held to the limit of the specification, although no limit binds at a crossing." \
+    set lines [list "# $::title" "" \
+        "Written by `make $::target` (scripts/crossings.tcl) from `signoff sim $::config` on commit $commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench ran once at each corner below. A row marked missed is held to the limit of the specification, although no limit binds at a crossing." \
         "" "| corner | settings |" "|---|---|"]
     foreach corner $::corners {
         lappend lines "| $corner | [corner_settings $corner] |"
