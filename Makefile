@@ -7,7 +7,7 @@ CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^n
 SIM = signoff sim $(CONFIG)
 BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block lo_buffer_block \
 	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup gm_block bias_loop rf_common_mode \
-	lo_loop stack_headroom current_budget if_impedance model noise
+	lo_loop stack_headroom current_budget if_impedance model noise lo_rail rail_loop
 LAYOUT_CELLS := mixer_core
 CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop cmfb_step stack_headroom ctrl_gates conversion
 
