@@ -78,7 +78,10 @@ let ti1 = i(vz1)/(1 - i(vz1))
 let ti2 = i(vz2)/(1 - i(vz2))
 
 * Preset the results, because a failed measure keeps its old value. A loop
-* that never falls through 0 dB prints a margin of 0, so its row fails.
+* whose gain stays below 0 dB at every frequency cannot ring, and prints a
+* margin of 180 deg. This is the rail in dropout at ss and 1.08 V, where the
+* pass device is fully on. A loop that starts above 0 dB and never falls
+* through it prints 0, so its row fails.
 foreach state 1 2
   if $state eq 1
     set name = held
@@ -103,8 +106,15 @@ foreach state 1 2
     echo "crossover_{$name}_mhz = $&f_mhz"
     echo "phase_margin_{$name}_deg = $&margin"
   else
-    echo "rail_loop: the {$name} loop never falls through 0 dB, no margin"
-    let margin = 0
+    let gain_peak = vecmax(t_db)
+    echo "loop_gain_peak_{$name}_db = $&gain_peak"
+    if gain_peak lt 0
+      echo "rail_loop: the {$name} loop stays below 0 dB (dropout), margin 180"
+      let margin = 180
+    else
+      echo "rail_loop: the {$name} loop never falls through 0 dB, no margin"
+      let margin = 0
+    end
   end
   echo "phase_margin_deg = $&margin"
 end

@@ -39,7 +39,7 @@ proc report {text} {
     set margins 0
     set figures {}
     foreach line [split $text \n] {
-        if {[regexp {^(rail_\w+_v|loop_gain_dc_\w+_db|crossover_\w+_mhz|phase_margin_\w*deg) = (\S+)$} $line -> name value]} {
+        if {[regexp {^(rail_\w+_v|loop_gain_(?:dc|peak)_\w+_db|crossover_\w+_mhz|phase_margin_\w*deg) = (\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "$name has no number: '$value'"
             }

@@ -82,6 +82,22 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **A .nodeset on the LO latch did not move the top level's operating point (design review E3).** A scratch deck took the whole circuit's `op` at tt with the conversion stimulus and `.nodeset` on the latch nodes (xdut.xlo.dp and dm, then also the quad gates), with itl1 up to 5000. Newton did not converge from the nodeset, and ngspice fell back to dynamic gmin stepping, or to source stepping with gminsteps=0, which ignore the nodeset. Each time the op landed on the middle solution: dp and dm at 0.598 V, both quad gates at 0.0495 V, the IF at VDD and 4.95 mA. With both stepping methods off the transient fallback failed with "timestep too small". The documented operating point of the top level stays open (listed), and the rest state is judged in a transient instead: lo_rest now also counts the samples from 60 to 100 ns in which both phases sit on one side of mid-rail, and reads 0 at every corner (lo_buffer_block, commit f5cc9c7).
 
+**The top level's operating point now comes with the quad held by the test word (top_op, commit 43cd219).** A transient op (`optran 1 0 0 10n 1u 0`) from `.ic` on both phases' chains failed with "timestep too small" at tt and ss_cold, and a plain `op` with the hold bits of the ctrl_hold view left the always-on flip-flop clear, so the bits did not count and the gates sat at the middle solution again. The bench now takes the transient op with `optran 0 0 0 10n 1u 0`, which keeps the flip-flop's `.ic`, as the noise bench does. Both quad gates then sit apart in state A at every corner, with the IF common mode within 17 mV of 0.6 V.
+
+**The state walk failed its transient op in hold A at ss_cold (lo_states).** With a 10 ns step `optran` ended with "timestep too small". A 5 ns step, or a 10 ns supply ramp, passed. The bench uses the 5 ns step without a ramp, because a 100 ns ramp had left the flip-flop clear in the state with lo_on alone.
+
+## LO driver rail
+
+**A divider of 5/3 regulated the rail at every corner but starved the stack (lo_rail, stack_headroom).** vref spreads by 7% over the corners (0.579 V at ff_hot to 0.620 V at ss_cold), so a ratio low enough to regulate at ss and 1.08 V left the rail at 0.99 V at tt and ff_hot, where the stack headroom at the LO peak fell to -8.2 and -8.7 mV. The ratio went back to 7/4, and at ss and 1.08 V the rail now sits in dropout at the supply less the pass device's drop (listed with E1). There the loop gain stays below 0 dB, and the loop bench reports such a loop as unable to ring.
+
+**The first rail loop settled slowly.** With a 20 uA tail, a 1 pF Miller capacitor and no zero resistor the loop had 64 deg with the LO held but took 31 ns to settle. A 40 uA tail brought 17 ns at 50 deg, and a 2 kohm resistor in series with the Miller capacitor restored 60 to 64 deg at about 25 MHz with about 20 ns of settling.
+
+**The rail sat 15 to 50 mV above its target.** The error amplifier's mirror loads of 0.5 um saw different drain voltages, and their mismatch in output resistance gave a systematic offset. Loads of 8 um by 1 um removed most of it.
+
+**The rail droops 51 to 178 mV when the LO starts (lo_rail, listed).** The drivers' current steps from about zero to 0.9 mA within a nanosecond, and the pass device's gate has to move by about n Vt ln(0.95 mA / 50 uA), near 90 mV, before it carries it. Three attempts did not move the droop much: a 2 pF Miller capacitor and a 200 um pass device each left 120 to 150 mV, and a 6 pF reservoir took off about 10%. A reservoir that bridges the loop's 20 ns would need hundreds of pF. The rail settles within 5 mV in 18 to 36 ns, and the wake-up at tt grew from 20.0 to 29.2 ns.
+
+**vref was valid only 45 ns after enable at ss_cold, and the rail followed it.** vref falls to 0.29 V after the fast-start pulse. The rail bench starts the LO at 80 ns, so that the LO's start and the enable are judged apart.
+
 ## Block figures
 
 These runs were made with `make BENCH CORNER=...` (signoff sim) on commit 1f1da76, after the last change to every block.
