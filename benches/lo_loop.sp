@@ -1,22 +1,23 @@
 * lo_loop: loop gain of the LO buffer's self-bias loops at rest
 
-* Each copy of lo_buffer has one loop opened at the gate end of its bias
-* resistor, between brk_r (resistor side, the driver) and brk_g (gate side,
-* the load). vz carries the voltage injection, and its current is the one from
-* the gate side into the resistor side. iz injects current into the gate side.
+* Each copy of lo_buffer has one loop of phase p opened at the gate end of
+* its bias resistor, between brk_r (resistor side, the driver) and brk_g (gate
+* side, the load). lo_loop_bench.tcl writes the copies.
+* vz carries the voltage injection, and its current is the one from the gate
+* side into the resistor side. iz injects current into the gate side.
 vdd vdd 0 {vdd}
 vrun run 0 {vdd}
 vhold hold 0 0
 
-* first stage, PMOS self-bias through xrpp
-xs1 vdd 0 lop1 lon1 run hold hold outp1 outm1 vdd r1 g1 lo_buffer_stage1
+* first stage, PMOS self-bias through xrp
+xs1 vdd 0 lop1 lon1 run hold hold outp1 outm1 vdd r1 g1 loop_buffer_1
 vz1 g1 r1 dc 0 ac 0
 iz1 0 g1 dc 0 ac 0
 rlop1 lop1 0 50
 rlon1 lon1 0 50
 
-* second stage, self-bias through xrfp
-xs2 vdd 0 lop2 lon2 run hold hold outp2 outm2 vdd r2 g2 lo_buffer_stage2
+* second stage, self-bias through xrf
+xs2 vdd 0 lop2 lon2 run hold hold outp2 outm2 vdd r2 g2 loop_buffer_2
 vz2 g2 r2 dc 0 ac 0
 iz2 0 g2 dc 0 ac 0
 rlop2 lop2 0 50

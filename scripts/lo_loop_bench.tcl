@@ -1,24 +1,50 @@
 # LO buffer loop-gain bench
 source [file join [file dirname [info script]] ngspice_deck.tcl]
 
-
-# Copy the lo_buffer subcircuit with one resistor's gate end brought out
-proc break_loop {text name resistor gate} {
-    set start [string first "\n.subckt lo_buffer " $text]
-    set end [string first "\n.ends" $text $start]
-    if {$start < 0 || $end < 0} {
-        error "no lo_buffer subcircuit in the netlist"
+# Return the lines of one subcircuit, continuation lines joined
+proc subcircuit {text name source} {
+    regsub -all {\n\+} $text " " text
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [split [string trim $line] " "]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside && $first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {$first eq ".ends"} {
+                return $lines
+            }
+        }
     }
-    set lines [split [string range $text [expr {$start + 1}] [expr {$end - 1}]] \n]
+    error "no complete subcircuit $name in $source"
+}
+
+# Rename a subcircuit and add ports to its head
+proc renamed {lines old new ports} {
     set head [lindex $lines 0]
+    if {![regsub "^\\.subckt $old " $head ".subckt $new " head]} {
+        error "cannot rename $old in '$head'"
+    }
+    if {$ports ne ""} {
+        append head " $ports"
+    }
+    return [concat [list $head] [lrange $lines 1 end-1] [list ".ends $new"]]
+}
+
+# Copy lo_phase with the gate end of one resistor brought out as brk_r, the
+# driving side, and brk_g, the gate side
+proc break_phase {phase name resistor gate} {
     set body {}
     set found 0
-    foreach line [lrange $lines 1 end] {
+    foreach line $phase {
         set words [split $line " "]
         if {[string tolower [lindex $words 0]] eq $resistor} {
             set index [lsearch -exact $words $gate]
             if {$index < 1 || $index > 2} {
-                error "$resistor does not end on $gate"
+                error "$resistor does not end on $gate in lo_phase"
             }
             set line [join [lreplace $words $index $index brk_r] " "]
             incr found
@@ -26,30 +52,67 @@ proc break_loop {text name resistor gate} {
         lappend body $line
     }
     if {$found != 1} {
-        error "found $resistor $found times in lo_buffer"
+        error "found $resistor $found times in lo_phase, expected once"
     }
-    regsub {^\.subckt lo_buffer } $head ".subckt $name " head
-    return "$head brk_r brk_g\n[join $body \n]\nvtie brk_g $gate 0\n.ends $name\n"
+    set body [renamed $body lo_phase $name "brk_r brk_g"]
+    return [linsert $body end-1 "vtie brk_g $gate 0"]
+}
+
+# Copy lo_buffer with phase p as the broken copy and phase m as the whole one
+proc break_buffer {buffer name phase_name} {
+    set body {}
+    set found 0
+    set others 0
+    foreach line $buffer {
+        if {[string match {\**} $line]} {
+            lappend body $line
+            continue
+        }
+        set words [split [lindex [split $line "\$"] 0] " "]
+        set words [lsearch -all -inline -not -exact $words ""]
+        if {[lindex $words end] eq "lo_phase"} {
+            if {[string tolower [lindex $words 0]] eq "xphp"} {
+                set line "[join [lrange $words 0 end-1] " "] brk_r brk_g $phase_name"
+                incr found
+            } else {
+                set line "[join [lrange $words 0 end-1] " "] loop_phase"
+                incr others
+            }
+        }
+        lappend body $line
+    }
+    if {$found != 1 || $others != 1} {
+        error "lo_buffer holds $found instances xphp and $others other instances of lo_phase, expected one each"
+    }
+    return [renamed $body lo_buffer $name "brk_r brk_g"]
 }
 
 proc main {} {
     set folder [setting SIGNOFF_DIR]
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set channel [open [setting SIGNOFF_NETLIST] r]
-    set netlist [read $channel]
+
+    # Read the cells under test
+    set source [setting SIGNOFF_NETLIST]
+    set channel [open $source r]
+    set text [read $channel]
     close $channel
+    set buffer [subcircuit $text lo_buffer $source]
+    set phase [subcircuit $text lo_phase $source]
 
     # Open the two self-bias loops of phase p
-    puts "lo_loop: opening the loops at xrpp and xrfp"
-    set copies [break_loop $netlist lo_buffer_stage1 xrpp app]
-    append copies [break_loop $netlist lo_buffer_stage2 xrfp ap]
+    puts "lo_loop: opening the loops at xrp and xrf of phase p"
+    set copies [renamed $phase lo_phase loop_phase ""]
+    lappend copies {*}[break_phase $phase loop_phase_1 xrp gp]
+    lappend copies {*}[break_buffer $buffer loop_buffer_1 loop_phase_1]
+    lappend copies {*}[break_phase $phase loop_phase_2 xrf a]
+    lappend copies {*}[break_buffer $buffer loop_buffer_2 loop_phase_2]
 
     set deck [file join $folder lo_loop.sp]
     set channel [open $deck w]
     puts $channel "* lo_loop at [setting SIGNOFF_CORNER]"
     puts $channel ".include [setting SIGNOFF_HEADER]"
     puts $channel ".include [setting SIGNOFF_NETLIST]"
-    puts $channel $copies
+    puts $channel [join $copies \n]
     puts $channel ".include [file join $root benches lo_loop.sp]"
     puts $channel ".end"
     close $channel
