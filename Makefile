@@ -9,7 +9,7 @@ BENCHES := conversion wakeup monitor cmfb_loop cmfb_step bias_start bias_block l
 	ctrl_cosim ctrl_gates pd_blocks opcheck trstn_powerup gm_block bias_loop rf_common_mode \
 	lo_loop stack_headroom current_budget if_impedance model noise top_op lo_states lo_rail rail_loop
 LAYOUT_CELLS := mixer_core
-CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop cmfb_step stack_headroom ctrl_gates conversion
+CROSSING_BENCHES := bias_block gm_block bias_loop lo_buffer_block lo_loop lo_rail rail_loop cmfb_step stack_headroom ctrl_gates conversion
 
 .PHONY: help all build layout layout-png test check signoff clean transformer monitor-fit monitor-samples \
 	crossings supply-cold corner-check $(BENCHES) powerdown logic flow two-tone compression wakeup-plot model-spectrum FORCE
@@ -88,10 +88,10 @@ monitor-samples: build
 crossings: build
 	tclsh scripts/crossings.tcl -out doc/crossings.md $(CROSSING_BENCHES)
 
-## supply-cold: conversion at ss, -40 C for 1.08, 1.2 and 1.32 V, into doc/supply_cold.md [9 CPU-min]
+## supply-cold: the rail, its loop and conversion at ss, -40 C for 1.08, 1.2 and 1.32 V, into doc/supply_cold.md [10 CPU-min]
 supply-cold: build
 	tclsh scripts/crossings.tcl -config benches/supply_cold.toml -title "Supply sweep at slow and cold" \
-		-target supply-cold -out doc/supply_cold.md conversion
+		-target supply-cold -out doc/supply_cold.md lo_rail rail_loop conversion
 
 ## two-tone: one transistor two-tone run at tt beside the model, into doc/two_tone.md [15 CPU-min]
 two-tone: build

@@ -65,6 +65,8 @@ let run_v = -1
 let held_v = -1
 let run_max = -1
 let run_min = -1
+let vref_max = -1
+let vref_min = -1
 let vref_v = -1
 let pass_held = -1
 let pass_run = -1
@@ -88,7 +90,9 @@ meas tran high_held avg v(outp) from=200n to=210n
 * ripple over the last 30 ns of running
 meas tran run_max max v(rail) from=130n to=160n
 meas tran run_min min v(rail) from=130n to=160n
-foreach name rest_v run_v held_v run_max run_min vref_v pass_held pass_run drivers_run chain_held chain_run high_held
+meas tran vref_max max v(vref) from=130n to=160n
+meas tran vref_min min v(vref) from=130n to=160n
+foreach name rest_v run_v held_v run_max run_min vref_max vref_min vref_v pass_held pass_run drivers_run chain_held chain_run high_held
   let value = {$name}
   if value lt 0
     echo "lo_rail: measure $name found no value"
@@ -166,6 +170,7 @@ end
 let rail_low = min(rest_v, min(run_v, held_v))
 let rail_high = max(rest_v, max(run_v, held_v))
 let ripple_mv = 1e3*(run_max - run_min)
+let vref_ripple_mv = 1e3*(vref_max - vref_min)
 let pass_held_ua = 1e6*pass_held
 let pass_run_ma = 1e3*pass_run
 let drivers_ma = 1e3*drivers_run
@@ -178,6 +183,7 @@ echo "rail_run_v = $&run_v"
 echo "rail_low_v = $&rail_low"
 echo "rail_high_v = $&rail_high"
 echo "rail_ripple_mv = $&ripple_mv"
+echo "vref_ripple_mv = $&vref_ripple_mv"
 echo "rail_start_ns = $&start_ns"
 echo "rail_droop_lo_mv = $&droop_lo_mv"
 echo "rail_settle_lo_ns = $&settle_lo_ns"
