@@ -59,6 +59,10 @@ cif ifp ifn 0.5p
 
 .control
 save v(vdd_bias) v(lo_rail) vbias#branch vgm#branch vcg#branch vload#branch vcmfb#branch vlo#branch vsb#branch vlos#branch vdrivers#branch
++ @n.xlos.xpass.nsg13_lv_pmos[ids]
++ @n.xlob.xphp.xm1sp.nsg13_lv_pmos[ids] @n.xlob.xphm.xm1sp.nsg13_lv_pmos[ids]
++ @n.xlob.xphp.xm2sp.nsg13_lv_pmos[ids] @n.xlob.xphm.xm2sp.nsg13_lv_pmos[ids]
++ @n.xlob.xphp.xm3p.nsg13_lv_pmos[ids] @n.xlob.xphm.xm3p.nsg13_lv_pmos[ids]
 tran 10p 60n 0 10p
 echo "current_budget: simulated"
 
@@ -79,15 +83,44 @@ foreach block bias gm cg load cmfb lo los sb
   let {$block}_ma = current_ma
 end
 
-* LO chain: first stages and predrivers from VDD, the rail's supply, the
-* drivers' draw from the rail, and what the rest of the rail current takes
+* LO chain: the buffers' first and second stages and predrivers from VDD, the
+* pass device, the drivers' draw from the rail, and the rest of lo_supply
+* (amplifier, bias copies and the divider shunt)
+let i_pass = 1
+let i_drivers = 1
+let i_first = 1
+let i_predrivers = 1
+let rail_v = -1
+let first_stages = abs(@n.xlob.xphp.xm1sp.nsg13_lv_pmos[ids]) + abs(@n.xlob.xphm.xm1sp.nsg13_lv_pmos[ids]) + abs(@n.xlob.xphp.xm2sp.nsg13_lv_pmos[ids]) + abs(@n.xlob.xphm.xm2sp.nsg13_lv_pmos[ids])
+let predrivers = abs(@n.xlob.xphp.xm3p.nsg13_lv_pmos[ids]) + abs(@n.xlob.xphm.xm3p.nsg13_lv_pmos[ids])
+meas tran i_pass avg @n.xlos.xpass.nsg13_lv_pmos[ids] from=$&t_start to=$&t_end
 meas tran i_drivers avg vdrivers#branch from=$&t_start to=$&t_end
+meas tran i_first avg first_stages from=$&t_start to=$&t_end
+meas tran i_predrivers avg predrivers from=$&t_start to=$&t_end
 meas tran rail_v avg v(lo_rail) from=$&t_start to=$&t_end
+if rail_v lt 0
+  echo "current_budget: no rail level measured"
+  quit 1
+end
+let unmeasured = (i_pass eq 1) + (i_drivers eq 1) + (i_first eq 1) + (i_predrivers eq 1)
+if unmeasured gt 0
+  echo "current_budget: $&unmeasured LO chain currents not measured"
+  quit 1
+end
+let pass_ma = 1e3 * abs(i_pass)
 let drivers_ma = 1e3 * i_drivers
-let rail_shunt_ma = los_ma - drivers_ma
+let first_stages_ma = 1e3 * i_first
+let predrivers_ma = 1e3 * i_predrivers
+let lo_other_ma = lo_ma - first_stages_ma - predrivers_ma
+let supply_rest_ma = los_ma - pass_ma
 let lo_chain_ma = lo_ma + los_ma
+echo "rail_v = $&rail_v"
+echo "first_stages_ma = $&first_stages_ma"
+echo "predrivers_ma = $&predrivers_ma"
+echo "lo_buffer_other_ma = $&lo_other_ma"
+echo "pass_ma = $&pass_ma"
 echo "drivers_ma = $&drivers_ma"
-echo "rail_shunt_ma = $&rail_shunt_ma"
+echo "lo_supply_rest_ma = $&supply_rest_ma"
 echo "lo_chain_ma = $&lo_chain_ma"
 meas tran vsup avg v(vdd_bias) from=$&t_start to=$&t_end
 let power_mw = total_ma * vsup

@@ -67,5 +67,5 @@ xmhi_p hb hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xm3p d c VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=0.76u $ fanout of about 1.5
 xm3n d c VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half the PMOS width
 xm4p out d VDO VDO sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u $ drives two 48 um quad gates up to VDO, the LO driver supply of lo_supply; 32 um saved only 0.23 mA at tt
-xm4n out d VSS VSS sg13_lv_nmos w=15u l=0.13u ng=2 as=5.1p ad=2.85p ps=31.36u pd=0.76u $ weaker than half the PMOS, since the PMOS sees only the rail as drive; 20 um crossed 12 deg low at ff_hot, 15 um balances ff_hot against ss_hot
+xm4n out d VSS VSS sg13_lv_nmos w=16.5u l=0.13u ng=2 as=5.61p ad=3.135p ps=34.36u pd=0.76u $ weaker than half the PMOS, since the PMOS sees only the rail as drive; 20 um crossed 12 deg low at ff_hot, 16.5 um balances ff_hot against ss_hot
 .ends lo_phase
