@@ -84,11 +84,11 @@ monitor-fit: build
 monitor-samples: build
 	tclsh scripts/monitor_samples.tcl -samples 30 -out doc/monitor_samples.md
 
-## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [85 CPU-min, 30 min on 8 cores]
+## crossings: each block's shortest bench at the crossings of the ranges, into doc/crossings.md [92 CPU-min, 19 min on 8 cores]
 crossings: build
 	tclsh scripts/crossings.tcl -out doc/crossings.md $(CROSSING_BENCHES)
 
-## supply-cold: the rail, its loop and conversion at ss, -40 C for 1.08, 1.2 and 1.32 V, into doc/supply_cold.md [10 CPU-min]
+## supply-cold: the rail, its loop and conversion at ss, -40 C for 1.08, 1.2 and 1.32 V, into doc/supply_cold.md [17 CPU-min]
 supply-cold: build
 	tclsh scripts/crossings.tcl -config benches/supply_cold.toml -title "Supply sweep at slow and cold" \
 		-target supply-cold -out doc/supply_cold.md lo_rail rail_loop conversion

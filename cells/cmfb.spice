@@ -17,8 +17,8 @@ xrdeg s1 s2 VSS rppd w=0.5u l=6.65u b=0 $ 3.5 kohm, loop gain 21 to 26 dB at 51 
 
 * error pair into the load mirror diode
 * xm1 drains into a copy of the mirror diode, not into VDD. With 0.7 V more VDS
-* on xm1 than on xm2, DIBL gave the pair 25 to 35 mV of input offset, and the
-* loop gain of 6 to 9 leaves most of it in the IF common mode.
+* on xm1 than on xm2, DIBL gave the pair 25 to 35 mV of input offset, which the
+* loop passes to the IF common mode whatever its gain.
 xm1 dm cm s1 VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ moderate inversion, about 0.18 V left for the tail
 xm2 vg vref s2 VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ matches xm1
 xdiode vg vg VDD VDD sg13_lv_pmos w=4.2u l=0.3u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u $ 1:14.3 with each load source, set for a running IF common mode within 30 mV of vref

@@ -521,3 +521,120 @@ so.
      - moderate
      - Not made yet (listed with C5).
      - None yet.
+
+Review of the regulated LO rail
+-------------------------------
+
+The regulated rail of lo_supply (an NMOS-input error amplifier, a 300 um PMOS
+pass device, Miller compensation with a zero resistor, a 3 pF reservoir and a
+seven-unit divider as the 50 uA shunt, setting the rail to 7/4 of vref) was
+reviewed on its first cut by one reviewer who saw only the specification, the
+plan and the cells lo_supply, lo_buffer and giefoldmixer. The reviewer worked
+by hand calculation and by short ngspice decks of lo_supply and lo_buffer with
+an ideal vref and ib, a linear 130 fF load on each driver output and a
+resistor for the running load. Loop stability held in every case the reviewer
+ran: 69 and 70 deg with the LO held at tt and ff_hot, 98 to 100 deg running.
+None of G1 to G10 is fixed yet. Each open one stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The rail is 7/4 of vref, so vref's spread of about 40 mV either way
+       becomes about 70 mV on the rail. With vref at 0.56 V the running rail
+       is 0.990 V at tt and 0.998 V at ff_hot (reviewer's decks), where the
+       common-gate buffer leaves saturation at the LO peak, and the ripple's
+       trough lies 17 to 20 mV lower.
+     - serious
+     - Not made (listed). The reviewer proposes to regulate the rail on the
+       stack's own need, the quad-source node of the stack_bias replica,
+       instead of a fixed ratio of vref.
+     - ``stack_headroom`` at every corner with the real vref;
+       ``make crossings`` (``lo_rail`` and ``stack_headroom`` at seven
+       crossings).
+   * - G2
+     - At 1.08 V the rail does not regulate at any process corner: with an
+       ideal 0.6 V vref the held loop gain is 6.6 dB at tt, -4.9 dB at ff
+       and 85 C, 1.9 dB at ss_hot (reviewer's decks). Near 1.08 V the rail
+       is VDD less the pass device's drop, and a supply step passes through.
+     - serious
+     - Stated as the design's behaviour at the low supply (README,
+       limitations) and listed with E1. The loop bench reports a loop whose
+       gain stays under 0 dB as one that cannot ring.
+     - ``rail_loop`` at every corner; ``make supply-cold`` (the rail and its
+       loop at ss, -40 C for 1.08, 1.2 and 1.32 V).
+   * - G3
+     - The amplifier's DC gain is only 33 to 43 dB, and pg must sit near VDD
+       while the mirror diode sits at 0.72 V, so fb lies 14 to 24 mV above
+       vref and the rail moves 15 to 23 mV between held and running.
+     - moderate
+     - Not made (listed). A longer xm2 and xl2, or a cascoded output branch.
+     - ``lo_rail`` prints the rail held and running at every corner.
+   * - G4
+     - At EN the pass device stays off until ib arrives while the LO drivers
+       already run, so the rail collapses: to 0.50 V at ss_cold with ib
+       50 ns late, back within 2 mV of its level about 130 ns after EN
+       (reviewer's decks, ib delay assumed); to 0.85 V at tt with ib at EN.
+     - serious
+     - The wake-up bench judges the gain's settling with the real bias at
+       every corner, and the rail bench prints the rail's own start-up.
+       A rail-good gate on the LO's run, or a stronger loop during the
+       bias's fast-start pulse, is not made (listed).
+     - ``wakeup`` at every corner; ``lo_rail`` (rail_start_ns).
+   * - G5
+     - The rail droops 115 mV at tt and 135 mV at ff_hot when the LO starts
+       from a live rail (hold release), below the 0.99 V at which the buffer
+       leaves saturation, and recovers in about 30 ns. Holding the droop to
+       30 mV would need about 190 pF.
+     - moderate
+     - Listed as the missed row ``rail_droop``. The plan's claim that the
+       droop stays inside the stack's headroom does not hold with a 50 uA
+       shunt (design notes).
+     - ``lo_rail`` (droop and settling after the LO starts and after a hold
+       release) at every corner.
+   * - G6
+     - The rail's ripple at 2.44 GHz is 37 mV at tt and 45 mV at ff_hot
+       peak-to-peak (reviewer's decks), with its trough just after each
+       gate's rising edge, and the driver outputs peak above the rail.
+     - moderate
+     - Not made (listed). A reservoir split beside each driver and about
+       twice as large.
+     - ``lo_rail`` (rail_ripple_mv) at every corner.
+   * - G7
+     - The LO chain with lo_supply draws 2.54 mA at tt, 2.93 mA at ff_hot and
+       2.19 mA at ss_cold against the plan's 1.6 mA, of which the rail's own
+       overhead is about 120 uA.
+     - moderate
+     - The README's budget table is rewritten from ``current_budget`` and
+       the C V f calculation, and the miss stays listed as ``lo_current``.
+     - ``current_budget`` at every corner.
+   * - G8
+     - xpark ties ib to VDD while lo_supply is off. In a state with the bias
+       on and the rail off the bias's 20 uA for lo_supply flows from VDD
+       through xpark, and unless the bias's ib_lo output has a second off
+       device this path holds one.
+     - moderate
+     - Not made (listed). A stacked switch in the ib line in place of the
+       parking device.
+     - ``powerdown`` and ``pd_blocks`` at ff_hot.
+   * - G9
+     - The input pair's random offset is about 3.5 mV at one sigma, 11 mV at
+       three sigma on the rail, computed, and the divider's footer adds
+       about 3 mV.
+     - minor
+     - Left as it is. It adds to G1.
+     - None.
+   * - G10
+     - vref, shared with the common-mode loop, sees the rail's ripple
+       through xm2's gate capacitance; not quantified by the reviewer.
+     - minor
+     - Measured: vref moves 1.4 to 1.9 mV peak-to-peak while the LO runs
+       at ss, -40 C over the supply range (``make supply-cold``, commit
+       8770c2f), so nothing was changed.
+     - ``lo_rail`` (vref_ripple_mv) at every corner.

@@ -86,6 +86,10 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The state walk failed its transient op in hold A at ss_cold (lo_states).** With a 10 ns step `optran` ended with "timestep too small". A 5 ns step, or a 10 ns supply ramp, passed. The bench uses the 5 ns step without a ramp, because a 100 ns ramp had left the flip-flop clear in the state with lo_on alone.
 
+**The LO phases crossed low once the drivers ran from lo_supply (lo_buffer_block, ff_hot).** The block bench drove the drivers from an ideal supply until its three buffers got their own bias and lo_supply, as the top netlist wires them. With the header rail the phase error at ff_hot was 12.45 deg (duty 46.8%). The driver PMOS has only the rail as drive while the NMOS has VDD, so the output rises late and falls early, and the gap grows with VDD less the rail (0.29 V at ff_hot). Scratch decks split the duty into the driver (-3.2% at ff_hot, -1.6% at the other corners), the predriver (+0.5 to +1.5%) and node c (about 49.3%). The driver NMOS went from 20 um to 15 um, which gave 1.3, 3.1, 7.1 and 7.1 deg at tt, ss_cold, ss_hot and ff_hot on the header rail. A cross-coupled PMOS pair on the outputs, the predriver or the whole chain on the rail, an NMOS follower pull-up and a rail-gated footer were tried in scratch decks and gave no better balance or cost 0.15 to 0.29 mA more from the rail. On the regulated rail, which sits at the supply at ss and 1.08 V, 15 um crossed high at ss_hot (10.9 deg, commit 5570438), 17 um gave 6.5 and 8.9 deg at ss_hot and ff_hot, 18 um 4.5 and 9.9 deg, and 16.5 um is kept (3.6, 4.7, 7.5 and 8.4 deg at tt, ss_cold, ss_hot and ff_hot, commit 8770c2f).
+
+**The LO chain could not be brought to the plan's 1.6 mA (lo_buffer_block at tt and ss_cold, scratch copies of commit 5570438).** Device currents at tt put 0.145 mA in each first stage, 0.17 mA in each self-biased second stage and 0.40 mA in each predriver, with 0.9 mA in the drivers from the rail. Three attempts were run. Halving the second stage saved 0.08 mA (1.38 mA from VDD into the buffers, and 8.2 deg at ss_cold became 4.3 deg). A 4:1 first-stage mirror instead of 6:1 saved 0.11 mA but crossed 12.5 deg from antiphase at ss_cold. Drivers and predrivers at three quarters of their width saved 0.19 mA in the buffers and 0.05 mA in the drivers but gave 10.9 deg at ss_cold. None was kept. The first saves too little to bring the chain near 1.6 mA and was run at two corners only, and the other two miss lo_antiphase. The gates of the quad alone take about C V f = 0.36 pF x 1.04 V x 2.44 GHz, 0.9 mA, from the rail, and the predrivers that drive the 55 um drivers about 0.8 mA from VDD, so the drivers and predrivers need more than 1.6 mA before any first stage is counted (listed as lo_current).
+
 ## LO driver rail
 
 **A divider of 5/3 regulated the rail at every corner but starved the stack (lo_rail, stack_headroom).** vref spreads by 7% over the corners (0.579 V at ff_hot to 0.620 V at ss_cold), so a ratio low enough to regulate at ss and 1.08 V left the rail at 0.99 V at tt and ff_hot, where the stack headroom at the LO peak fell to -8.2 and -8.7 mV. The ratio went back to 7/4, and at ss and 1.08 V the rail now sits in dropout at the supply less the pass device's drop (listed with E1). There the loop gain stays below 0 dB, and the loop bench reports such a loop as unable to ring.
