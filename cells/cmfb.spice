@@ -13,7 +13,7 @@ xrsn ifn cm VSS rppd w=0.5u l=38u b=0 $ matches xrsp
 xtail1 s1 vsink foot VSS sg13_lv_nmos w=14.6u l=0.5u ng=2 as=4.964p ad=2.774p ps=30.56u pd=0.76u $ 50 uA, a copy of the sink reference, so balance needs no trim
 xtail2 s2 vsink foot VSS sg13_lv_nmos w=14.6u l=0.5u ng=2 as=4.964p ad=2.774p ps=30.56u pd=0.76u $ matches xtail1
 xfoot foot en VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=0.76u $ footer, a second off device under the tails in power-down, wide so its drop at 100 uA is small
-xrdeg s1 s2 VSS rppd w=0.5u l=6.65u b=0 $ 3.5 kohm, loop gain 21 to 26 dB at 51 to 58 deg of margin (cmfb_loop); 2.5 kohm left 40 deg once the saturated switches raised the IF resistance
+xrdeg s1 s2 VSS rppd w=0.5u l=6.65u b=0 $ 3.5 kohm, loop gain 21 to 26 dB at 50 to 58 deg of margin (cmfb_loop); 2.5 kohm left 40 deg once the saturated switches raised the IF resistance
 
 * error pair into the load mirror diode
 * xm1 drains into a copy of the mirror diode, not into VDD. With 0.7 V more VDS

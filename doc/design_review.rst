@@ -320,7 +320,7 @@ Review of the LO driver supply
 The LO driver supply (lo_supply, with the new ports of lo_buffer, stack_bias
 and bias) was reviewed on its first cut by one reviewer who saw only the
 specification, the plan and the changed cells, by reading and hand
-calculation, with no simulation. C1 to C3 are fixed, and the rest stand in
+calculation, with no simulation. C1 to C3, C5, C7 and C8 are fixed, and the rest stand in
 ``signoff/pending`` or are left as they are, for the reasons given.
 
 .. list-table::
@@ -355,38 +355,46 @@ calculation, with no simulation. C1 to C3 are fixed, and the rest stand in
      - The drivers' PMOS sees about 1.05 V of drive and their NMOS the whole
        supply, so the phases cross low.
      - moderate
-     - Not made, because a wider PMOS would unbalance the block bench, whose
-       drivers run from its supply. The monitor bench reads the LO phases
-       against the middle of the rail.
-     - The monitor bench's ``lo_phase_error_deg`` at every corner (listed).
+     - The block bench now runs the drivers from lo_supply, and the driver
+       NMOS is 16.5 um against the 40 um PMOS: 3.6, 4.7, 7.5 and 8.4 deg
+       at tt, ss_cold, ss_hot and ff_hot (commit 8770c2f). The whole
+       circuit crosses lower than the block bench, and two fast crossings
+       miss (listed).
+     - ``lo_antiphase`` at every corner (``lo_buffer_block``); the monitor
+       bench's ``lo_phase_error_deg``.
    * - C5
      - The rail needs the bias, which the test word's LO-only states do not
        enable, so the drivers then run into a dead rail. With the LO static
        the clamp takes the whole header current.
      - moderate
-     - Not made (listed).
-     - None yet.
+     - The bias and lo_supply follow the LO chain's enable (F5), and the
+       clamp is gone.
+     - ``lo_states`` at every corner.
    * - C6
      - The switches' drive is an NMOS threshold against a PMOS one, which
        the monitor's NMOS replica cannot see, and the rail has no test access.
      - moderate
      - Not made. The monitor row holds at every corner and in the mismatch
-       samples; rail access is listed.
+       samples. The test word's state with lo_on alone isolates the LO
+       chain's supply current, which ``lo_states`` prints, but the rail has
+       no access of its own (listed).
      - ``monitor`` at every corner, ``monitor_mismatch`` and
        ``make monitor-samples``.
    * - C7
      - The clamp is one follower, not a feedback amplifier, but no bench
        shows the rail's recovery.
      - low
-     - Not made (listed).
-     - None yet.
+     - The rail is now a feedback loop, and its bench prints the droop and
+       the settling after the LO starts and after a hold release.
+     - ``lo_rail`` and ``rail_loop`` at every corner.
    * - C8
      - The rail's ripple reaches vref through the clamp's gate, and the
        filter that C1 removed made that path weaker.
      - low
-     - Not made (listed). The running IF common mode stays within the
-       project's 30 mV at every corner.
-     - ``if_cm`` at every corner.
+     - The clamp is gone. vref now drives the rail amplifier's input, and
+       moves 1.4 to 1.9 mV peak-to-peak with the rail's ripple at ss,
+       -40 C (``make supply-cold``, commit 8770c2f).
+     - ``lo_rail`` (vref_ripple_mv) and ``if_cm`` at every corner.
    * - C9
      - The plan's block list, budgets and headroom section do not know the
        new block.
@@ -401,8 +409,7 @@ Review of the signed-off circuit
 The signed-off circuit was reviewed by reading its netlists, benches and
 documents and by short schematic runs with probes at the rail's header and
 clamp, a top-level operating point from a new user's deck, and transients on
-the extracted core at the crossings. E1 to E5 are not fixed yet. The runs that
-already show them are named below, and each open finding stands in
+the extracted core at the crossings. What is still open stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -420,30 +427,43 @@ already show them are named below, and each open finding stands in
        1.200 V at ss, -40 C for 1.08, 1.2 and 1.32 V) and the gain moves with
        it (12.30, 12.05 and 11.77 dB).
      - serious
-     - Not made yet (listed). The rail is to be held by a loop whose pass
-       device supplies what the drivers draw.
-     - ``current_budget`` prints the rail at every corner: 1.078, 1.042,
-       1.036 and 1.036 V at tt, ss_cold, ss_hot and ff_hot.
+     - lo_supply holds the rail at 7/4 of vref with an error amplifier and a
+       PMOS pass device, in a stated window of 1.00 to 1.15 V. At ss and
+       1.08 V the rail sits in dropout at the supply less the pass device's
+       drop. At ss, -40 C the running rail is 1.063, 1.105 and 1.122 V and
+       the gain 11.53, 11.61 and 11.82 dB for 1.08, 1.2 and 1.32 V (0.28 dB
+       of spread, schematic, ``make supply-cold``, commit 8770c2f). The
+       rail follows vref, which misses the window at three fast crossings
+       and reaches its top at ss, 1.32 V, -40 C (listed, G1).
+     - ``lo_rail`` (rail_window_low, rail_window_high) at every corner;
+       ``make supply-cold``; ``make crossings`` with ss and tt at 1.32 V,
+       -40 C.
    * - E2
      - The LO chain dumps current through the clamp: 1.73 mA at ff_hot, where
        the whole circuit draws about 11.8 mW, and the power row is judged at
        tt only.
      - serious
-     - Not made yet (listed under ``lo_current``). The project row
-       ``power_ff_hot`` now holds the active power at ff_hot to 12.5 mW.
-     - ``current_budget`` at every corner prints the first stages, the
-       rail's supply, the drivers' draw from the rail and the rest of the
-       rail current; ``power_ff_hot``.
+     - The pass device carries the drivers' current and the 50 uA shunt, and
+       the clamp is gone. The LO chain still exceeds the plan's 1.6 mA,
+       because drivers and predrivers alone take more (listed as
+       ``lo_current``, with the C V f calculation and three attempts). The
+       project row ``power_ff_hot`` holds the active power at ff_hot to
+       12.5 mW.
+     - ``current_budget`` at every corner (first stages, predrivers, pass
+       device, drivers and the rest of lo_supply apart); ``power_ff_hot``.
    * - E3
      - The top level's operating point with EN high is the LO latch's middle
        solution: both quad gates at 0.05 V, the IF at VDD and 4.95 mA. A rest
        state with both phases low would pass ``lo_rest``.
      - serious
-     - ``lo_rest`` now also counts every sample from 60 to 100 ns in which
-       both phases sit on one side of mid-rail. A ``.nodeset`` on the latch
-       alone did not move the operating point (design notes), so the
-       documented operating point is still open (listed).
-     - ``lo_rest`` at every corner (``lo_buffer_block``).
+     - ``lo_rest`` counts every sample from 60 to 100 ns in which both phases
+       sit on one side of mid-rail. DC and small-signal analyses hold the
+       quad with the test word's hold bits and take a transient operating
+       point (README), because a ``.nodeset`` on the latch alone does not
+       move the middle solution (design notes).
+     - ``top_op`` at every corner (both quad gates, the IF common mode and
+       the supply current); ``lo_rest`` at every corner
+       (``lo_buffer_block``).
    * - E4
      - Quad, buffer and common-mode loop draw 1.35 mA at tt against the
        specification's 1.0 mA, and no table shows the plan's figure beside
@@ -459,20 +479,18 @@ already show them are named below, and each open finding stands in
        loop gain of the common-mode loop, and the IF shunt taken with the LO
        held.
      - moderate
-     - The rail and LO current figures of the README, the datasheet and the
-       comments of ``cells/lo_supply.spice`` now come from
-       ``current_budget`` at every corner. The loop gain in
-       ``cells/cmfb.spice`` and the IF shunt figure are not corrected yet
-       (listed).
-     - ``current_budget`` at every corner.
+     - The header and clamp are gone with their comments. The common-mode
+       loop's comment no longer gives a loop gain beside the offset, and the
+       README names the runs of its rail, loop-gain and IF shunt figures.
+     - Read once more against the netlists; ``cmfb_loop``,
+       ``if_impedance`` and ``lo_rail`` at every corner.
 
 Review of the revised plan
 --------------------------
 
 The plan's new parts (the regulated rail and its budget, the rest state, the
 drawn cells' configurations and the macro) were reviewed by hand calculation,
-with no simulation. None of the fixes is built yet, except where a row says
-so.
+with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -489,9 +507,16 @@ so.
        the droop at LO start (about 48 mV at 1.32 V) exceeds the stack's
        margin.
      - serious
-     - Not made yet (listed). A standing shunt of about 50 uA, the MIM and
-       the compensation are to be sized together.
-     - None yet.
+     - A divider of about 21 kohm is the 50 uA standing shunt, and a 2 kohm
+       zero resistor with the 1 pF Miller capacitor gives 60 to 67 deg with
+       the LO held and 90 to 97 deg running where the loop regulates. The
+       droop when the LO starts stays 52 to 180 mV, because the pass
+       device's gate must move about 90 mV before it carries the drivers'
+       current (listed as the missed row ``rail_droop``, three attempts in
+       the design notes).
+     - ``rail_loop`` (rail_stability, held and running) and ``lo_rail``
+       (droop and settling after the LO starts and after a hold release) at
+       every corner; ``powerdown`` at ff_hot.
    * - F2
      - Six drawn cells' configurations each carrying a whole-circuit gain
        row would add about 350 CPU-minutes.
@@ -512,15 +537,19 @@ so.
      - A symmetric latch keeps its middle DC solution under any imbalance
        weaker than itself.
      - moderate
-     - The rest state is judged in a transient (``lo_rest``). The
-       documented operating point is open (E3).
-     - ``lo_rest`` at every corner.
+     - The rest state is judged in a transient (``lo_rest``), and DC
+       analyses hold the quad with the test word (E3).
+     - ``lo_rest`` and ``top_op`` at every corner.
    * - F5
      - The bias and lo_supply follow gm_en, sw_en and mon_en only, so the
        test word's LO-only states run the drivers into a dead rail.
      - moderate
-     - Not made yet (listed with C5).
-     - None yet.
+     - The LO chain's enable is on while it runs or holds, the bias is on
+       when any block is on, the LO chain included, and lo_supply follows
+       the LO chain's enable or the stack's, since the stack's replica takes
+       the rail.
+     - ``lo_states`` at every corner (LO on alone, hold A, hold B, run);
+       ``powerdown`` at ff_hot.
 
 Review of the regulated LO rail
 -------------------------------

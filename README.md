@@ -2,7 +2,7 @@
 
 giefoldmixer is a 2.44 GHz downconversion mixer macro in IHP SG13G2 for a duty-cycled receiver. It uses the 1.2 V MOS devices only and runs from 1.08 V to 1.32 V over -40 C to 85 C. It takes a differential RF input from a 100 ohm source and delivers a differential IF into 2 kohm in parallel with 0.5 pF. It wakes from a power-down of at most 2 uA to full conversion gain within 150 ns.
 
-The RF current is folded through a resonant transformer. A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary, whose drain capacitance (mostly a MIM capacitor on each drain) resonates at 2.44 GHz. The secondary couples the RF current into a common-gate buffer whose centre tap returns through an NMOS sink. The buffer feeds an NMOS commutating quad with PMOS current-source loads, and a common-mode feedback loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a rail a little under VDD (1.04 to 1.08 V over the corners), so the quad switches stay saturated against the IF and the gain follows the transconductor's gm, which the monitor reads.
+The RF current is folded through a resonant transformer. A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary, whose drain capacitance (mostly a MIM capacitor on each drain) resonates at 2.44 GHz. The secondary couples the RF current into a common-gate buffer whose centre tap returns through an NMOS sink. The buffer feeds an NMOS commutating quad with PMOS current-source loads, and a common-mode feedback loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a regulated rail at 7/4 of the 0.6 V reference, a little under VDD, so the quad switches stay saturated against the IF and the gain follows the transconductor's gm, which the monitor reads.
 
 ```
  RFP,RFN --|Cc|--> gm_stage --> transformer --> cg_buffer --> quad --> IFP,IFN
@@ -31,8 +31,8 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 | quad | cells/quad.spice | four 48 um NMOS switches, drawn symmetric with crossed LO routing |
 | if_load | cells/if_load.spice | PMOS current sources and 1 pF IF filter capacitors |
 | cmfb | cells/cmfb.spice | rppd sense pair, error pair with tails copied from the sink, load mirror diode |
-| lo_buffer | cells/lo_buffer.spice | both LO phases: split-gate first stage, AC-coupled second stage, cross-coupled pair that holds the phases in antiphase, tapered chain whose last inverters run from the rail, run and hold modes |
-| lo_supply | cells/lo_supply.spice | rail of the last LO inverters: PMOS header fed from the bias, PMOS clamp one threshold above vref, 3 pF MIM, footer for power-down |
+| lo_buffer | cells/lo_buffer.spice | one lo_phase subcircuit a phase (split-gate first stage, AC-coupled second stage, tapered chain whose last inverters run from the rail, hold level), the first-stage reference and the cross-coupled pair that holds the phases in antiphase, run and hold modes |
+| lo_supply | cells/lo_supply.spice | rail of the last LO inverters: NMOS-input error amplifier, 300 um PMOS pass device, Miller compensation with a zero resistor, 21 kohm divider that sets the rail to 7/4 of vref and is the 50 uA standing shunt, 3 pF MIM, parking and footers for power-down |
 | bias | cells/bias.spice | constant-gm core with start-up, replica loop that holds the transconductor's gm at a mirror ratio over the string resistance, threshold-referenced string, target, sink, buffer and LO supply currents, common-mode reference, fast-start pulse |
 | monitor | cells/monitor.spice | 1:4 replica of one transconductor half, mirrored into an rppd at MON |
 | giefoldmixer | cells/giefoldmixer.spice | top netlist: blocks, TRSTN header, always-on enable cells, test-pin pull-downs |
@@ -40,74 +40,84 @@ Each block is one SPICE subcircuit in `cells/`, with the reason for each size be
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 92e17bb on 2026-12-24 (`signoff run` on both configurations), in which both configurations ended SIGNOFF PASS. That commit shortened the whole-circuit conversion runs to 120 ns, which moved no figure of the table by more than 0.02 dB against the run of commit f5cc9c7. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
+The figures come from the clean-clone `.ci/run` of commit 64f4272 on 2026-12-24 (`signoff run` on both configurations). The core configuration ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, because the project row rail_droop misses and stands in `signoff/pending`. The models configuration simulates the extracted core within the transistor circuit, so its whole-circuit figures are marked extracted here, although its report labels them schematic. The datasheet gives the same tables with their notes, and this table is kept in step with it. The core's area is 20,663 um² (94.9 um by 217.6 um).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
-| gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
-| gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
-| function, gain after wake-up | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.72 | yes |
-| wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 20.0 | 41.0 | 34.8 | 22.0 | yes |
-| powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted | | | | 0.94 | yes |
-| power, LO buffers included | at most 12.5 mW | extracted | 8.26 | | | | yes |
-| iip3, referred to 100 ohm | at least -12 dBm | model | -3.18 | 0.61 | -1.56 | -3.52 | yes |
-| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.141 | 0.024 | 0.007 | 0.151 | yes |
-| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.00 | 0.59 | 0.06 | 0.14 | yes |
-| monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 1.06 (worst) | | | | yes |
-| cmfb_stability, phase margin | at least 45 deg | schematic | 53.0 | 55.3 | 57.8 | 50.9 | yes |
+| gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 12.17 | 11.53 | 10.71 | 12.64 | yes |
+| gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 12.17 | 11.53 | 10.71 | 12.64 | yes |
+| function, gain after wake-up | at least 8 dB | extracted | 12.17 | 11.53 | 10.71 | 12.64 | yes |
+| wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 23.5 | 38.0 | 33.2 | 34.8 | yes |
+| powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted |  |  |  | 0.90 | yes |
+| power, LO buffers included | at most 12.5 mW | extracted | 7.34 |  |  |  | yes |
+| iip3, referred to 100 ohm | at least -12 dBm | model | -2.73 | -0.13 | -1.79 | -4.04 | yes |
+| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.080 | 0.075 | 0.097 | 0.053 | yes |
+| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.41 | 0.48 | 0.15 | 0.05 | yes |
+| monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 0.82 (worst) |  |  |  | yes |
+| cmfb_stability, phase margin | at least 45 deg | schematic | 51.9 | 55.6 | 58.0 | 50.5 | yes |
 | bias_startup | at most 150 ns | schematic | 10.4 | 11.8 | 16.9 | 10.1 | yes |
 | logic_bench, failed checks | 0 | logic | 0 | | | | yes |
 | logic_reset, unknown outputs | 0 | logic | 0 | | | | yes |
 | flow_route, route violations | 0 | logic | 0 | | | | yes |
 | flow_slack_slow, worst slack | at least 0 ns | logic | 0.936 | | | | yes |
 | flow_slack_fast, worst slack | at least 0 ns | logic | 0.101 | | | | yes |
-| nf_dsb, DSB noise figure (stretch, estimate) | at most 14 dB | extracted | 13.08 | 13.07 | 14.19 | 13.13 | no (stretch) |
-| gain_stretch (stretch) | at least 10 dB | extracted | 11.76 | | | | yes |
+| nf_dsb, DSB noise figure (stretch, estimate) | at most 14 dB | extracted | 13.06 | 13.07 | 14.19 | 13.13 | no (stretch) |
+| gain_stretch (stretch) | at least 10 dB | extracted | 12.17 |  |  |  | yes |
 
-The project's own rows, all met in the same run:
+The project's own rows, from the same run, all met except rail_droop (listed):
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| if_cm, running IF common mode less 0.6 V | within 30 mV | extracted | -11.5 | -4.5 | 13.1 | 11.4 |
+| if_cm, running IF common mode less 0.6 V | within 30 mV | extracted | -8.7 | -8.6 | 8.5 | 10.4 |
 | gm_hold, transconductor gm a side | at least 8.03 mS | schematic | 9.19 | 8.33 | 8.23 | 10.35 |
-| stack_headroom, sink and buffer at the LO peak | at least 0 mV | schematic | 36.5 | 28.5 | 11.4 | 11.5 |
+| stack_headroom, sink and buffer at the LO peak | at least 0 mV | schematic | 18.1 | 44.8 | 19.0 | 11.3 |
 | bias_loop_stability, worst bias loop | at least 45 deg | schematic | 59.3 | 61.7 | 67.2 | 58.3 |
-| lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.5 | 79.6 | 80.7 |
+| lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.6 | 79.6 | 80.7 |
 | lo_divide, LO buffer edges against LO periods at 0.15 V peak | at most 0.02 | schematic | 0.004 | 0.004 | 0.004 | 0.004 |
-| lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 4.5 | 1.0 | 5.0 | 2.3 |
+| lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 3.6 | 4.7 | 7.5 | 8.4 |
 | lo_rest, mid-rail crossings and samples with both phases on one side, no LO | 0 | schematic | 0 | 0 | 0 | 0 |
-| power_ff_hot, active power at ff_hot | at most 12.5 mW | extracted | | | | 11.79 |
-| powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
+| rail_window_low, lowest settled rail, no LO, running and held | at least 1.0 V | schematic | 1.035 | 1.063 | 1.054 | 1.034 |
+| rail_window_high, highest settled rail | at most 1.15 V | schematic | 1.050 | 1.079 | 1.078 | 1.059 |
+| rail_settle_lo, rail within 5 mV after the LO starts | at most 50 ns | schematic | 20.5 | 29.9 | 36.5 | 17.6 |
+| rail_settle_release, rail within 5 mV after a hold release | at most 50 ns | schematic | 20.9 | 8.6 | 15.2 | 18.9 |
+| rail_droop, rail's fall when the LO starts (missed, listed) | at most 10 mV | schematic | 158 | 52 | 75 | 180 |
+| rail_stability, rail loop with the LO held and running | at least 45 deg | schematic | 60.7, 92.9 | 180 (dropout) | 180 (dropout) | 62.5, 89.9 |
+| top_op_state, top-level operating point with the quad held | 0 | schematic | 0 | 0 | 0 | 0 |
+| lo_states, test-word states of the LO chain not as asked | 0 | schematic | 0 | 0 | 0 | 0 |
+| power_ff_hot, active power at ff_hot | at most 12.5 mW | extracted |  |  |  | 9.76 |
+| powerup_word, test-word errors after TRSTN | 0 | schematic | 0 |  |  | 0 |
 | im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
-The LO buffer's own rows (lo_divide, lo_antiphase, lo_rest, lo_loop_stability) come from its block bench, whose last inverters run from the bench supply, not from lo_supply. The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit f247928) gives a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV (listed). The crossing runs (`make crossings`, doc/crossings.md, commit f247928) miss one row, the running IF common mode at ff, 1.32 V, -40 C (-35.3 mV, listed), and the gain at ff, 1.32 V, 85 C with high-end passives, which missed before, is 10.78 dB.
+The LO buffer's own rows (lo_divide, lo_antiphase, lo_rest, lo_loop_stability) come from its block bench, in which each buffer runs from its own bias and lo_supply into the load of the quad's gates. The rail rows come from lo_rail, a block bench of bias, lo_supply and lo_buffer that starts the LO 80 ns after the enable, holds it and releases it, and rail_stability from rail_loop, which opens the rail's loop at the amplifier's feedback input with the LO held and with the drivers' average current as a resistor. At ss_cold and ss_hot the rail sits in dropout, its loop gain stays below 0 dB (-21 and -16 dB held), and the bench reports a loop that cannot ring as 180 deg. In the monitor's runs of the same CI run the LO phases at the quad gates are 8.9, 1.1, 0.9 and 15.3 deg from antiphase at tt, ss_cold, ss_hot and ff_hot, read against the middle of the rail, which no row judges (listed). The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit f247928, before the regulated rail) gives a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV (listed). The crossing runs (`make crossings`, doc/crossings.md, commit 8770c2f, the circuit of this run) miss lo_antiphase at two fast crossings, the rail's window at four, the running IF common mode at three and rail_droop at every crossing (all listed), and the gain at ff, 1.32 V, 85 C with high-end passives is 10.80 dB. At ss, -40 C the gain reads 11.53, 11.61 and 11.82 dB at 1.08, 1.2 and 1.32 V (`make supply-cold`, doc/supply_cold.md, commit 8770c2f, schematic).
 
-The clean-clone `.ci/run` of commit 92e17bb took 25 min 52 s of wall time and 179 CPU-minutes on 8 cores with an empty HOME and exited 0, with both configurations at SIGNOFF PASS. The models run's rows took 1175 s and its faults 357 s. The same benches before the conversion runs were shortened took 29 min 34 s and 31 min 41 s (commits a632a37 and ae85f5a), because the conversion transient runs 22 times in each CI run: four corners each in the conversion and model benches and fourteen runs of the monitor bench (doc/design_notes.md, Simulation time). `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase. The machine's own speed moves the time by up to about 40% (the models rows took 994 s alone and 1295 to 1391 s in other CI runs of the same day). The faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault.
+The clean-clone `.ci/run` of commit 64f4272 took 23 min 25 s of wall time and 163 CPU-minutes (162.5 user, 0.9 system) on 8 cores with an empty HOME and exited 0. The models run's rows took 1072 s and its faults 316 s, and the core configuration's gain rows 214 s. The benches added with the regulated rail (top_op, lo_states, lo_rail and rail_loop at every corner) are in these figures, and the LO buffer's block bench now runs three bias and lo_supply copies, about 3 CPU-minutes a corner instead of 1. `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase. The machine's own speed moves the time by up to about 40% (the models rows took 994 to 1391 s in earlier CI runs of the same day). The faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault.
 
 ## Current budget
 
-The supply current of each block with the LO running, from the current_budget bench on the schematic blocks (`signoff sim signoff/giefoldmixer.toml current_budget --corner CORNER` at every corner, commit f5cc9c7), in mA, beside the specification's share and the plan's figure. The monitor is off. The power row adds the extracted core's wiring, the test word's cells and the enable logic.
+The supply current of each block with the LO running, from the current_budget bench on the schematic blocks (`signoff sim signoff/giefoldmixer.toml current_budget --corner CORNER` at every corner, on the circuit of commit 64f4272), in mA, beside the specification's share and the plan's figure. The monitor is off. The power row of the Results adds the extracted core's wiring, the test word's cells and the enable logic.
 
 | block | specification | plan | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | transconductor | 2.0 | 2.0 | 1.83 | 1.39 | 1.72 | 2.42 |
-| buffer, quad and loads, common-mode loop, stack bias | 1.0 | 1.46 | 1.34 | 1.20 | 1.23 | 1.52 |
-| LO chain: first stages and predrivers | | | 1.51 | 1.17 | 1.19 | 1.86 |
-| LO chain: drivers, from the rail | | | 0.77 | 0.73 | 0.70 | 0.76 |
-| LO chain: rest of the rail's supply (clamp, header reference) | | | 0.86 | 0.03 | 0.18 | 1.73 |
-| LO chain, all | 1.6 | 1.6 | 3.14 | 1.93 | 2.07 | 4.35 |
+| buffer, quad and loads, common-mode loop, stack bias | 1.0 | 1.46 | 1.33 | 1.21 | 1.24 | 1.52 |
+| LO chain: first and second stages | | | 0.65 | 0.48 | 0.48 | 0.84 |
+| LO chain: predrivers | | | 0.78 | 0.63 | 0.62 | 0.91 |
+| LO chain: reference, cross-coupled pair and run inverter | | | 0.04 | 0.04 | 0.07 | 0.06 |
+| LO chain: pass device (drivers and the 50 uA shunt) | | | 0.78 | 0.77 | 0.75 | 0.81 |
+| LO chain: rest of lo_supply (amplifier and its bias) | | | 0.08 | 0.07 | 0.07 | 0.10 |
+| LO chain, all | 1.6 | 1.6 | 2.33 | 1.99 | 1.99 | 2.73 |
 | bias (and monitor, when selected) | 0.6 | 0.35 | 0.53 | 0.47 | 0.50 | 0.62 |
-| total | 5.2 | 5.35 | 6.85 | 4.98 | 5.51 | 8.92 |
-| power (mW) | 6.24 | 6.4 | 8.22 | 5.37 | 5.95 | 11.77 |
+| total | 5.2 | 5.35 | 6.01 | 5.05 | 5.44 | 7.29 |
+| power (mW) | 6.24 | 6.4 | 7.22 | 5.46 | 5.88 | 9.63 |
 
-The differences have these reasons:
+The drivers draw 0.73, 0.73, 0.71 and 0.75 mA of the pass device's current from the rail at tt, ss_cold, ss_hot and ff_hot. The differences have these reasons:
 
 - The transconductor's bias holds its gm rather than its current, so the current falls at cold and rises at fast and hot.
-- The buffer takes 1.2 mA instead of the 0.8 mA that the specification's 1.0 mA leaves, so that its clip stays near -10 dBm at the slow corners (design review R2). The common-mode loop takes 0.09 mA and the stack bias 0.06 mA.
-- The LO chain's drivers take what charging the quad's gates costs (C V f, about 0.3 pF x 1.05 V x 2.44 GHz, 0.77 mA), and its first stages and predrivers take about 1.5 mA at tt. The rail's header feeds a current that follows the corner, and the clamp dumps what the drivers leave, up to 1.73 mA at ff_hot (listed as lo_current). A regulated rail is not built yet.
+- The buffer takes 1.2 mA instead of the 0.8 mA that the specification's 1.0 mA leaves, so that its clip stays near -10 dBm at the slow corners (design review R2). The common-mode loop takes 0.09 mA and the stack bias 0.05 mA.
+- The LO chain's drivers take what charging the quad's gates costs, C V f = 0.29 pF x 1.04 V x 2.44 GHz = 0.73 mA at tt, and the predrivers that drive the 55 um drivers take 0.78 mA. Those two leave 0.09 mA of the plan's 1.6 mA for first stages that take 0.65 mA and for lo_supply's own 0.13 mA. Three attempts to cut the first stages or the drivers cost phase balance or saved too little (design notes), so the chain stays over its budget (listed as lo_current).
 - The bias takes 0.53 mA against the plan's 0.35 mA. Its branches were not measured apart.
 
-The active power at ff_hot is held by the project row power_ff_hot to the specification's 12.5 mW.
+The active power at ff_hot is held by the project row power_ff_hot to the specification's 12.5 mW, and reads 9.76 mW.
 
 ## Model
 
@@ -183,4 +193,4 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone, which follows the transconductor's gm. It holds because the LO drivers' rail keeps the quad switches saturated, so the circuit's own shunt of the IF, through the common-gate pair, stays between 5.4 and 9.3 kohm over the corners with the quad held (`signoff sim ... if_impedance` at every corner, commit f247928; 2.8 to 9.2 kohm with the LO at VDD). The rail is not regulated and costs supply current: it follows VDD at 1.08 V, and the LO chain draws 3.1 mA at tt and 4.4 mA at ff_hot against the plan's 1.6 mA, because the header's surplus goes through the clamp (see Current budget). The rail's level trades gain against the stack's headroom, which is 11.4 mV at ss_hot and ff_hot at the LO peak. The LO phases cross below the middle of the rail (10.5 deg at tt in the monitor samples), and the test word's LO-only states leave the drivers without a rail, because the rail needs the bias (both listed). At the crossings the running IF common mode at ff, 1.32 V, -40 C is 35.3 mV low (doc/crossings.md, listed), and the headroom at the LO peak at ff, 1.08 V, 85 C is 0.3 mV. Under mismatch the running IF common mode spreads with a sigma of 15 mV (doc/monitor_samples.md, listed). The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. Every open item stands in `signoff/pending` with its reason.
+The monitor predicts the gain from R_mon alone, which follows the transconductor's gm. It holds because the LO drivers' rail keeps the quad switches saturated, so the circuit's own shunt of the IF, through the common-gate pair, stays between 5.9 and 9.3 kohm over the corners with the quad held (`signoff sim ... if_impedance` at every corner on the circuit of commit 64f4272). That bench holds the quad with the LO static, where the rail sits 15 to 26 mV above its running level (lo_rail). The rail is held at 7/4 of the 0.6 V reference, so it follows the reference's spread: at ss and 1.08 V it sits in dropout at the supply less the pass device's drop, at the fast crossings it falls below its 1.00 V window, and with 1.32 V at ss and -40 C it reaches the top of its window (listed). It droops 52 to 180 mV when the LO starts and settles within 5 mV in 18 to 37 ns (listed as rail_droop). The LO chain draws 2.3 mA at tt against the plan's 1.6 mA (see Current budget). The rail's level trades gain against the stack's headroom, which is 11.3 mV at ff_hot at the LO peak and 3.4 to 9.4 mV at three fast crossings. In the whole circuit the LO phases cross 15.3 deg from antiphase at ff_hot (listed). At the crossings the running IF common mode misses the project's 30 mV at ff, 1.08 V, 85 C, at ff, 1.32 V, -40 C and at ss, 1.32 V, -40 C (doc/crossings.md, listed). Under mismatch the running IF common mode spreads with a sigma of 15 mV (doc/monitor_samples.md, listed). The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. lo_buffer and lo_supply are not drawn yet. Every open item stands in `signoff/pending` with its reason.

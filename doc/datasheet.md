@@ -2,7 +2,7 @@
 
 giefoldmixer is a 2.44 GHz downconversion mixer macro for a duty-cycled receiver in IHP SG13G2. It uses the 1.2 V MOS devices only, runs from 1.08 V to 1.32 V over -40 C to 85 C, and wakes from a power-down of under 2 uA to full conversion gain in 20 to 41 ns over the corners (wakeup row in the results below). The RF input comes from a 100 ohm differential source, and the differential IF drives 2 kohm in parallel with 0.5 pF.
 
-A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary of a lumped 1:1 transformer, which resonates with the drain capacitance at 2.44 GHz. The secondary folds the RF current into a common-gate buffer, whose centre tap returns to VSS through an NMOS sink, and the buffer feeds an NMOS commutating quad with PMOS current-source loads. A common-mode loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a rail of 1.04 to 1.08 V over the corners, fed by a PMOS header and held down by a PMOS clamp one threshold above the common-mode reference where the header gives more than the drivers draw, so the quad switches stay saturated against the IF. The common-gate pair's output resistance then stays hidden from the IF, and the gain follows the transconductor's gm, which the monitor reads. The core (transconductor, buffer, quad and IF loads) is drawn, and every figure of the whole circuit below comes with that core extracted.
+A cascoded pseudo-differential common-source transconductor drives the centre-tapped primary of a lumped 1:1 transformer, which resonates with the drain capacitance at 2.44 GHz. The secondary folds the RF current into a common-gate buffer, whose centre tap returns to VSS through an NMOS sink, and the buffer feeds an NMOS commutating quad with PMOS current-source loads. A common-mode loop holds the IF at 0.6 V. The transconductor and the switching stack each have their own DC path, so each gets the whole supply. The last LO inverters run from a rail that an error amplifier and a PMOS pass device hold at 7/4 of the 0.6 V reference, within 1.00 to 1.15 V, so the quad switches stay saturated against the IF. At the low supply and slow corners the rail sits at the supply less the pass device's drop. The common-gate pair's output resistance then stays hidden from the IF, and the gain follows the transconductor's gm, which the monitor reads. The core (transconductor, buffer, quad and IF loads) is drawn, and every figure of the whole circuit below comes with that core extracted.
 
 ## Operating conditions
 
@@ -32,53 +32,61 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 92e17bb on 2026-12-24, which ran `signoff run` on both configurations, and both ended SIGNOFF PASS. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
+Every figure below comes from the clean-clone `.ci/run` of commit 64f4272 on 2026-12-24, which ran `signoff run` on both configurations. The core configuration ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, because the project row rail_droop misses and stands in `signoff/pending`. The core configuration (`signoff/core.toml`) draws, checks and extracts mixer_core and runs the conversion bench on it. The models configuration (`signoff/giefoldmixer.toml`) runs every bench with the extracted core inside the transistor circuit and the other blocks as schematics. Its report labels the whole-circuit figures schematic, although they hold the extracted core. Source gives where a figure comes from: extracted (the extracted core within the transistor circuit), schematic (a block bench on schematics), model (the real-number model with parameters fitted at the corner) or logic (Icarus and the OpenROAD flow).
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot | met |
 |---|---|---|---|---|---|---|---|
-| gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
-| gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.73 | yes |
-| function, gain after wake-up | at least 8 dB | extracted | 11.76 | 11.64 | 10.91 | 12.72 | yes |
-| wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 20.0 | 41.0 | 34.8 | 22.0 | yes |
-| powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted | | | | 0.94 | yes |
-| power, LO buffers included | at most 12.5 mW | extracted | 8.26 | | | | yes |
-| iip3, referred to 100 ohm | at least -12 dBm | model | -3.18 | 0.61 | -1.56 | -3.52 | yes |
-| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.141 | 0.024 | 0.007 | 0.151 | yes |
-| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.00 | 0.59 | 0.06 | 0.14 | yes |
-| monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 1.06 (worst) | | | | yes |
-| cmfb_stability, phase margin | at least 45 deg | schematic | 53.0 | 55.3 | 57.8 | 50.9 | yes |
+| gain, conversion gain at 25 MHz IF, core configuration | at least 8 dB | extracted | 12.17 | 11.53 | 10.71 | 12.64 | yes |
+| gain, conversion gain at 25 MHz IF, models configuration | at least 8 dB | extracted | 12.17 | 11.53 | 10.71 | 12.64 | yes |
+| function, gain after wake-up | at least 8 dB | extracted | 12.17 | 11.53 | 10.71 | 12.64 | yes |
+| wakeup, EN to within 1 dB of final | at most 150 ns | extracted | 23.5 | 38.0 | 33.2 | 34.8 | yes |
+| powerdown, ff at 1.32 V, 85 C, LO static | at most 2 uA | extracted |  |  |  | 0.90 | yes |
+| power, LO buffers included | at most 12.5 mW | extracted | 7.34 |  |  |  | yes |
+| iip3, referred to 100 ohm | at least -12 dBm | model | -2.73 | -0.13 | -1.79 | -4.04 | yes |
+| model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.080 | 0.075 | 0.097 | 0.053 | yes |
+| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.41 | 0.48 | 0.15 | 0.05 | yes |
+| monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 0.82 (worst) |  |  |  | yes |
+| cmfb_stability, phase margin | at least 45 deg | schematic | 51.9 | 55.6 | 58.0 | 50.5 | yes |
 | bias_startup | at most 150 ns | schematic | 10.4 | 11.8 | 16.9 | 10.1 | yes |
 | logic_bench, failed checks | 0 | logic | 0 | | | | yes |
 | logic_reset, unknown outputs | 0 | logic | 0 | | | | yes |
 | flow_route, route violations | 0 | logic | 0 | | | | yes |
 | flow_slack_slow, worst slack | at least 0 ns | logic | 0.936 | | | | yes |
 | flow_slack_fast, worst slack | at least 0 ns | logic | 0.101 | | | | yes |
-| nf_dsb, DSB noise figure (stretch, estimate) | at most 14 dB | extracted | 13.08 | 13.07 | 14.19 | 13.13 | no (stretch) |
-| gain_stretch (stretch) | at least 10 dB | extracted | 11.76 | | | | yes |
+| nf_dsb, DSB noise figure (stretch, estimate) | at most 14 dB | extracted | 13.06 | 13.07 | 14.19 | 13.13 | no (stretch) |
+| gain_stretch (stretch) | at least 10 dB | extracted | 12.17 |  |  |  | yes |
 
-The project adds rows of its own, all met in the same run.
+The project adds rows of its own, all met in the same run except rail_droop.
 
 | row | limit | source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| if_cm, running IF common mode less 0.6 V | within 30 mV | extracted | -11.5 | -4.5 | 13.1 | 11.4 |
+| if_cm, running IF common mode less 0.6 V | within 30 mV | extracted | -8.7 | -8.6 | 8.5 | 10.4 |
 | gm_hold, transconductor gm a side | at least 8.03 mS | schematic | 9.19 | 8.33 | 8.23 | 10.35 |
-| stack_headroom, sink and buffer at the LO peak | at least 0 mV | schematic | 36.5 | 28.5 | 11.4 | 11.5 |
+| stack_headroom, sink and buffer at the LO peak | at least 0 mV | schematic | 18.1 | 44.8 | 19.0 | 11.3 |
 | bias_loop_stability, worst bias loop | at least 45 deg | schematic | 59.3 | 61.7 | 67.2 | 58.3 |
-| lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.5 | 79.6 | 80.7 |
+| lo_loop_stability, LO buffer self-bias loops | at least 45 deg | schematic | 79.2 | 79.6 | 79.6 | 80.7 |
 | lo_divide, LO buffer edges against LO periods at 0.15 V peak | at most 0.02 | schematic | 0.004 | 0.004 | 0.004 | 0.004 |
-| lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 4.5 | 1.0 | 5.0 | 2.3 |
+| lo_antiphase, both phases on one side of mid-rail at 0.15 V peak | at most 10 deg | schematic | 3.6 | 4.7 | 7.5 | 8.4 |
 | lo_rest, mid-rail crossings and samples with both phases on one side, no LO | 0 | schematic | 0 | 0 | 0 | 0 |
-| power_ff_hot, active power at ff_hot | at most 12.5 mW | extracted | | | | 11.79 |
-| powerup_word, test-word errors after TRSTN | 0 | schematic | 0 | | | 0 |
+| rail_window_low, lowest settled rail, no LO, running and held | at least 1.0 V | schematic | 1.035 | 1.063 | 1.054 | 1.034 |
+| rail_window_high, highest settled rail | at most 1.15 V | schematic | 1.050 | 1.079 | 1.078 | 1.059 |
+| rail_settle_lo, rail within 5 mV after the LO starts | at most 50 ns | schematic | 20.5 | 29.9 | 36.5 | 17.6 |
+| rail_settle_release, rail within 5 mV after a hold release | at most 50 ns | schematic | 20.9 | 8.6 | 15.2 | 18.9 |
+| rail_droop, rail's fall when the LO starts (missed, listed) | at most 10 mV | schematic | 158 | 52 | 75 | 180 |
+| rail_stability, rail loop with the LO held and running | at least 45 deg | schematic | 60.7, 92.9 | 180 (dropout) | 180 (dropout) | 62.5, 89.9 |
+| top_op_state, top-level operating point with the quad held | 0 | schematic | 0 | 0 | 0 | 0 |
+| lo_states, test-word states of the LO chain not as asked | 0 | schematic | 0 | 0 | 0 | 0 |
+| power_ff_hot, active power at ff_hot | at most 12.5 mW | extracted |  |  |  | 9.76 |
+| powerup_word, test-word errors after TRSTN | 0 | schematic | 0 |  |  | 0 |
 | im3_slope, slope of the model's IM3 products | 2.7 to 3.3 dB/dB | model | 3.00 | 3.00 | 3.00 | 3.00 |
 
-The LO buffer's own rows come from its block bench, whose last inverters run from the bench supply, not from lo_supply.
+The LO buffer's own rows come from its block bench, in which each buffer runs from its own bias and lo_supply into the load of the quad's gates, as in the top netlist.
 
-In the monitor's runs of the same CI run, the LO drivers' rail sits at 1.072 V at tt and 1.030 to 1.035 V at the other corners. Read against the middle of the rail, the LO phases are 9.9 deg from antiphase at tt at a duty cycle of 47.3%, and at most 19.2 deg at ff_hot, because the drivers' PMOS sees less drive than their NMOS (listed). The 30 mismatch samples of `make monitor-samples` (doc/monitor_samples.md, commit f247928) give a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma. The differential IF offset stays within 7.9 mV and the rail within 13 mV at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV, with 3 of 30 samples beyond 30 mV (listed in `signoff/pending`).
+The rail rows come from lo_rail, a block bench of bias, lo_supply and lo_buffer, and rail_stability from rail_loop, which opens the rail's loop with the LO held and with the drivers' average current as a resistor. At ss_cold and ss_hot the rail sits in dropout at the supply less the pass device's drop, its loop gain stays below 0 dB, and such a loop, which cannot ring, is reported as 180 deg. The rail droops 52 to 180 mV when the LO starts and settles within 5 mV in 18 to 37 ns (listed). In the monitor's runs of the same CI run the LO phases at the quad gates are 8.9, 1.1, 0.9 and 15.3 deg from antiphase at tt, ss_cold, ss_hot and ff_hot, read against the middle of the rail, which no row judges (listed). The 30 mismatch samples of `make monitor-samples` (doc/monitor_samples.md, commit f247928, before the regulated rail) give a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma. The differential IF offset stays within 7.9 mV and the rail within 13 mV at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV, with 3 of 30 samples beyond 30 mV (listed in `signoff/pending`).
 
 ## Current budget
 
-The README's Current budget section gives the supply current of each block at every corner beside the specification's share and the plan's figure, with the reason for each difference (current_budget at every corner, commit f5cc9c7). At tt the whole circuit draws 6.85 mA on the schematic blocks, and the LO chain takes 3.14 mA of it against the plan's 1.6 mA, because the rail's clamp dumps what the drivers leave of the header's current (0.86 mA at tt, 1.73 mA at ff_hot).
+The README's Current budget section gives the supply current of each block at every corner beside the specification's share and the plan's figure, with the reason for each difference (current_budget at every corner on the circuit of commit 64f4272). At tt the whole circuit draws 6.01 mA on the schematic blocks, and the LO chain takes 2.33 mA of it against the plan's 1.6 mA. Its drivers take 0.73 mA from the rail, the C V f of the quad's gates, and its predrivers 0.78 mA, so little of the budget is left for the first stages (listed as lo_current).
 
 ## Layout
 
@@ -104,7 +112,7 @@ The model's two-tone spectrum at tt, with two tones of -30 dBm each, puts the th
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate from `.noise`. The noise bench holds the quad in each of its two states through the test word's lo_hold and lo_phase bits. The noise ahead of the quad is referred to the source over both sidebands, and the noise behind it through a conversion gain of 2/pi times the held-state gain. The estimate is 13.08 dB at tt, 13.07 dB at ss_cold, 14.19 dB at ss_hot and 13.13 dB at ff_hot (same CI run), so the stretch goal of 14 dB is missed at ss_hot. Most of it comes from the PMOS IF loads.
+ngspice has no periodic noise analysis, so the noise figure is an estimate from `.noise`. The noise bench holds the quad in each of its two states through the test word's lo_hold and lo_phase bits. The noise ahead of the quad is referred to the source over both sidebands, and the noise behind it through a conversion gain of 2/pi times the held-state gain. The estimate is 13.06 dB at tt, 13.07 dB at ss_cold, 14.19 dB at ss_hot and 13.13 dB at ff_hot (same CI run), so the stretch goal of 14 dB is missed at ss_hot. Most of it comes from the PMOS IF loads.
 
 ## Transformer sizing
 
@@ -141,9 +149,11 @@ The test word is an 8-bit serial register for production test. TDI shifts in on 
 | 6 | lo_hold | hold the LO buffer outputs static |
 | 7 | lo_phase | with lo_hold, 0 holds LOP's chain high (quad state A), 1 the reverse (state B) |
 
+A block is on when EN or its on bit is set and its off bit is not. The LO chain is on while it runs or holds, the bias is on whenever any block is on, and the LO drivers' rail follows the LO chain or the switching stack, so lo_on or lo_hold alone runs the LO chain from a live rail (lo_states walks these states at every corner).
+
 ## Gain prediction from MON
 
-With mon_en set and EN high, MON carries the current of a 1:4 replica of one transconductor half across an rppd resistor R_mon. Read MON open (V_open) and with 10 kohm to VSS (V_load). Then R_mon = 10 kohm x (V_open / V_load - 1), and the predicted gain is 11.757 dB + 20 log10(8847 ohm / R_mon). The constants come from the single fit at tt (`make monitor-fit`, signoff/monitor_fit.tcl). The bias holds the transconductor's gm at a ratio over the same rppd, so the prediction follows gm, and the saturated quad keeps the stack's share of the gain nearly constant over the corners.
+With mon_en set and EN high, MON carries the current of a 1:4 replica of one transconductor half across an rppd resistor R_mon. Read MON open (V_open) and with 10 kohm to VSS (V_load). Then R_mon = 10 kohm x (V_open / V_load - 1), and the predicted gain is 11.757 dB + 20 log10(8847 ohm / R_mon). The constants come from the single fit at tt (`make monitor-fit`, signoff/monitor_fit.tcl). That fit was made before the rail was regulated, which raised the gain at tt by 0.41 dB, so the monitor row reads 0.41 dB there (a refit with `make monitor-fit` was not run). The bias holds the transconductor's gm at a ratio over the same rppd, so the prediction follows gm, and the saturated quad keeps the stack's share of the gain nearly constant over the corners.
 
 ## How the figures are made
 

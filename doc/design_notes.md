@@ -88,7 +88,7 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The LO phases crossed low once the drivers ran from lo_supply (lo_buffer_block, ff_hot).** The block bench drove the drivers from an ideal supply until its three buffers got their own bias and lo_supply, as the top netlist wires them. With the header rail the phase error at ff_hot was 12.45 deg (duty 46.8%). The driver PMOS has only the rail as drive while the NMOS has VDD, so the output rises late and falls early, and the gap grows with VDD less the rail (0.29 V at ff_hot). Scratch decks split the duty into the driver (-3.2% at ff_hot, -1.6% at the other corners), the predriver (+0.5 to +1.5%) and node c (about 49.3%). The driver NMOS went from 20 um to 15 um, which gave 1.3, 3.1, 7.1 and 7.1 deg at tt, ss_cold, ss_hot and ff_hot on the header rail. A cross-coupled PMOS pair on the outputs, the predriver or the whole chain on the rail, an NMOS follower pull-up and a rail-gated footer were tried in scratch decks and gave no better balance or cost 0.15 to 0.29 mA more from the rail. On the regulated rail, which sits at the supply at ss and 1.08 V, 15 um crossed high at ss_hot (10.9 deg, commit 5570438), 17 um gave 6.5 and 8.9 deg at ss_hot and ff_hot, 18 um 4.5 and 9.9 deg, and 16.5 um is kept (3.6, 4.7, 7.5 and 8.4 deg at tt, ss_cold, ss_hot and ff_hot, commit 8770c2f).
 
-**The LO chain could not be brought to the plan's 1.6 mA (lo_buffer_block at tt and ss_cold, scratch copies of commit 5570438).** Device currents at tt put 0.145 mA in each first stage, 0.17 mA in each self-biased second stage and 0.40 mA in each predriver, with 0.9 mA in the drivers from the rail. Three attempts were run. Halving the second stage saved 0.08 mA (1.38 mA from VDD into the buffers, and 8.2 deg at ss_cold became 4.3 deg). A 4:1 first-stage mirror instead of 6:1 saved 0.11 mA but crossed 12.5 deg from antiphase at ss_cold. Drivers and predrivers at three quarters of their width saved 0.19 mA in the buffers and 0.05 mA in the drivers but gave 10.9 deg at ss_cold. None was kept. The first saves too little to bring the chain near 1.6 mA and was run at two corners only, and the other two miss lo_antiphase. The gates of the quad alone take about C V f = 0.36 pF x 1.04 V x 2.44 GHz, 0.9 mA, from the rail, and the predrivers that drive the 55 um drivers about 0.8 mA from VDD, so the drivers and predrivers need more than 1.6 mA before any first stage is counted (listed as lo_current).
+**The LO chain could not be brought to the plan's 1.6 mA (lo_buffer_block at tt and ss_cold, scratch copies of commit 5570438).** Device currents at tt put 0.145 mA in each first stage, 0.17 mA in each self-biased second stage and 0.40 mA in each predriver, with 0.9 mA in the drivers from the rail. Three attempts were run. Halving the second stage saved 0.08 mA (1.38 mA from VDD into the buffers, and 8.2 deg at ss_cold became 4.3 deg). A 4:1 first-stage mirror instead of 6:1 saved 0.11 mA but crossed 12.5 deg from antiphase at ss_cold. Drivers and predrivers at three quarters of their width saved 0.19 mA in the buffers and 0.05 mA in the drivers but gave 10.9 deg at ss_cold. None was kept. The first saves too little to bring the chain near 1.6 mA and was run at two corners only, and the other two miss lo_antiphase. The gates of the quad take C V f = 0.29 pF x 1.04 V x 2.44 GHz, 0.73 mA, from the rail, and the predrivers that drive the 55 um drivers 0.78 mA from VDD (current_budget at tt on the circuit of commit 64f4272), so 0.09 mA of the 1.6 mA is left for first stages that take 0.65 mA (listed as lo_current).
 
 ## LO driver rail
 
@@ -98,7 +98,7 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 **The rail sat 15 to 50 mV above its target.** The error amplifier's mirror loads of 0.5 um saw different drain voltages, and their mismatch in output resistance gave a systematic offset. Loads of 8 um by 1 um removed most of it.
 
-**The rail droops 51 to 178 mV when the LO starts (lo_rail, listed).** The drivers' current steps from about zero to 0.9 mA within a nanosecond, and the pass device's gate has to move by about n Vt ln(0.95 mA / 50 uA), near 90 mV, before it carries it. Three attempts did not move the droop much: a 2 pF Miller capacitor and a 200 um pass device each left 120 to 150 mV, and a 6 pF reservoir took off about 10%. A reservoir that bridges the loop's 20 ns would need hundreds of pF. The rail settles within 5 mV in 18 to 36 ns, and the wake-up at tt grew from 20.0 to 29.2 ns.
+**The rail droops 52 to 180 mV when the LO starts (lo_rail, clean-clone .ci/run of commit 64f4272, listed).** The drivers' current steps from about zero to 0.9 mA within a nanosecond, and the pass device's gate has to move by about n Vt ln(0.95 mA / 50 uA), near 90 mV, before it carries it. Three attempts did not move the droop much: a 2 pF Miller capacitor and a 200 um pass device each left 120 to 150 mV, and a 6 pF reservoir took off about 10%. A reservoir that bridges the loop's 20 ns would need hundreds of pF. The rail settles within 5 mV in 18 to 37 ns, and the wake-up at tt grew from 20.0 to 23.5 ns (same run).
 
 **vref was valid only 45 ns after enable at ss_cold, and the rail followed it.** vref falls to 0.29 V after the fast-start pulse. The rail bench starts the LO at 80 ns, so that the LO's start and the enable are judged apart.
 
