@@ -1,8 +1,8 @@
 * Test word, held view
 * The buffers of ctrl_cosim.spice with lo_on, lo_hold and lo_phase tied to the levels of the
 * parameters lo_on_bit, lo_hold_bit and lo_phase_bit and every other bit at its reset value.
-* The .noise and lo_states benches use this view, because d_cosim runs only once in a deck and
-* they need a static word in several runs. The transistor list equals the d_cosim view's.
+* The .noise, top_op and lo_states benches use this view, because d_cosim runs only once in a
+* deck and they need a static word in several runs. The transistor list equals the d_cosim view's.
 .subckt ctrl VDDT VSS tck tdi tle rstn mon_en gm_on sw_on lo_on gm_off sw_off lo_hold lo_phase
 
 * Input buffers

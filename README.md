@@ -187,6 +187,37 @@ The conversion gain is the amplitude of the differential IF at 25 MHz over that 
 | `make test` | runs the tests of the sizing routine, the measurements, the model fits, the curves and the Makefile |
 | `make check` | builds, runs the tests, then `signoff run` on every configuration in `signoff/` |
 
+The CPU time of each bench at tt, from `signoff sim signoff/giefoldmixer.toml BENCH --corner tt` on the circuit of commit 64f4272 (user and system time of the bench and its simulators, six benches at once on 8 cores):
+
+| bench | CPU time at tt | note |
+|---|---|---|
+| conversion | 2.5 min |  |
+| wakeup | 5.7 min |  |
+| monitor | 29.7 min | runs its mismatch samples in parallel |
+| cmfb_loop | 3.4 min |  |
+| cmfb_step | 100 s |  |
+| bias_start | 51 s |  |
+| bias_block | 6 s |  |
+| lo_buffer_block | 4.6 min |  |
+| ctrl_cosim | 5 s |  |
+| ctrl_gates | 48 s |  |
+| pd_blocks | 6 s |  |
+| opcheck | 86 s | fails: it names nodes inside the core, which the extracted core does not keep (listed) |
+| trstn_powerup | 96 s |  |
+| gm_block | 1 s |  |
+| bias_loop | 2 s |  |
+| rf_common_mode | 5.3 min |  |
+| lo_loop | 1 s |  |
+| stack_headroom | 30 s |  |
+| current_budget | 23 s |  |
+| if_impedance | 4 s |  |
+| model | 3.3 min | fits the model to block runs, then runs it in Icarus |
+| noise | 34 s |  |
+| top_op | 5 s |  |
+| lo_states | 3.1 min |  |
+| lo_rail | 48 s | exits 1, because rail_droop misses (listed) |
+| rail_loop | 2 s |  |
+
 For a DC operating point, `.ac` or `.noise` of the top level you must hold the quad with the test word. With EN high and the LO at rest the LO latch has a middle DC solution, with both quad gates near VSS, every switch off and the IF at VDD, and ngspice lands there from a plain `op`. Include `rtl/ctrl_hold.spice` instead of the idle view of the word, set `lo_on_bit=0`, `lo_hold_bit=1` and `lo_phase_bit=0` (state A) or 1 (state B), drive TRSTN high, put the always-on flip-flop in its set state with `.ic`, and take the operating point with `optran 0 0 0 10n 1u 0` before `op`, because a plain `op` clears that flip-flop. `benches/top_op.sp` is the shortest example, and the top_op row checks at every corner that both quad gates sit apart and the IF common mode is within 0.1 V of 0.6 V. A transient with the LO running needs none of this, because the LO drives the latch out of its middle point, and the conversion bench starts from a plain operating point.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their worst case beside the slow transistors and their best case beside the fast ones.
