@@ -90,7 +90,7 @@ The project's own rows, from the same run, all met except rail_droop (listed):
 
 The LO buffer's own rows (lo_divide, lo_antiphase, lo_rest, lo_loop_stability) come from its block bench, in which each buffer runs from its own bias and lo_supply into the load of the quad's gates. The rail rows come from lo_rail, a block bench of bias, lo_supply and lo_buffer that starts the LO 80 ns after the enable, holds it and releases it, and rail_stability from rail_loop, which opens the rail's loop at the amplifier's feedback input with the LO held and with the drivers' average current as a resistor. At ss_cold and ss_hot the rail sits in dropout, its loop gain stays below 0 dB (-21 and -16 dB held), and the bench reports a loop that cannot ring as 180 deg. In the monitor's runs of the same CI run the LO phases at the quad gates are 8.9, 1.1, 0.9 and 15.3 deg from antiphase at tt, ss_cold, ss_hot and ff_hot, read against the middle of the rail, which no row judges (listed). The 30-sample monitor run (`make monitor-samples`, doc/monitor_samples.md, commit f247928, before the regulated rail) gives a worst monitor error of 1.06 dB and a gain spread of 0.52 dB at one sigma, and the running IF common mode spreads with a sigma of 15.1 mV and reaches -51.2 mV (listed). The crossing runs (`make crossings`, doc/crossings.md, commit 8770c2f, the circuit of this run) miss lo_antiphase at two fast crossings, the rail's window at four, the running IF common mode at three and rail_droop at every crossing (all listed), and the gain at ff, 1.32 V, 85 C with high-end passives is 10.80 dB. At ss, -40 C the gain reads 11.53, 11.61 and 11.82 dB at 1.08, 1.2 and 1.32 V (`make supply-cold`, doc/supply_cold.md, commit 8770c2f, schematic).
 
-The clean-clone `.ci/run` of commit 64f4272 took 23 min 25 s of wall time and 163 CPU-minutes (162.5 user, 0.9 system) on 8 cores with an empty HOME and exited 0. The models run's rows took 1072 s and its faults 316 s, and the core configuration's gain rows 214 s. The benches added with the regulated rail (top_op, lo_states, lo_rail and rail_loop at every corner) are in these figures, and the LO buffer's block bench now runs three bias and lo_supply copies, about 3 CPU-minutes a corner instead of 1. `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase. The machine's own speed moves the time by up to about 40% (the models rows took 994 to 1391 s in earlier CI runs of the same day). The faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault.
+The clean-clone `.ci/run` of commit 64f4272 took 23 min 25 s of wall time and 163 CPU-minutes (162.5 user, 0.9 system) on 8 cores with an empty HOME and exited 0. A second clean-clone run, of commit 6d5c386, which changed only documents and comments, gave the same figures to the last digit in 26 min 34 s and 173 CPU-minutes and exited 0. The models run's rows took 1072 s and its faults 316 s, and the core configuration's gain rows 214 s. The benches added with the regulated rail (top_op, lo_states, lo_rail and rail_loop at every corner) are in these figures, and the LO buffer's block bench now runs three bias and lo_supply copies, about 3 CPU-minutes a corner instead of 1. `make signoff` starts the core configuration once the models run has printed its rows, so the two share the cores of the models run's fault phase. The machine's own speed moves the time by up to about 40% (the models rows took 994 to 1391 s in earlier CI runs of the same day). The faults check caught all three planted faults of the models configuration, and the core configuration caught the layout fault.
 
 ## Current budget
 
