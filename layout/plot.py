@@ -104,7 +104,9 @@ for index in range(math.ceil(bbox.bottom / step), math.floor(bbox.top / step) + 
     text(f"{y:g}", axis_x - pixels(TICK + GAP), y - pixels(LABEL) / 2, "right", "bottom")
 text("y (um)", axis_x, bbox.top + pixels(GAP), "left", "bottom")
 
-# Write the picture, 2 times oversampled to smooth the labels
-view.save_image_with_options(target, WIDTH, height, 0, 2, 0, frame, False)
+# Write the picture without oversampling
+# Oversampling smoothed the labels but blended the dither patterns into many
+# colours, which took the PNG over 250 kB.
+view.save_image_with_options(target, WIDTH, height, 0, 1, 0, frame, False)
 size = os.path.getsize(target) // 1024
 print(f"layout picture: {target}, {WIDTH} by {height} pixels, ticks every {step:g} um, {size} kB")
