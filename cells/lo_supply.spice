@@ -38,11 +38,11 @@ xc rail VSS cap_cmim w=45u l=45u $ 3 pF reservoir for the drivers' edges
 * at tt and ff_hot, where the common-gate buffer then loses its saturation at
 * the LO peak.
 xr1 rail r1 VSS rppd w=1u l=11.5u b=0 $ seven equal units of about 3 kohm, 50 uA at 1.05 V
-xr2 r1 r2 VSS rppd w=1u l=11.5u b=0
-xr3 r2 fb VSS rppd w=1u l=11.5u b=0
-xr4 fb r4 VSS rppd w=1u l=11.5u b=0
-xr5 r4 r5 VSS rppd w=1u l=11.5u b=0
-xr6 r5 r6 VSS rppd w=1u l=11.5u b=0
-xr7 r6 rf VSS rppd w=1u l=11.5u b=0
+xr2 r1 r2 VSS rppd w=1u l=11.5u b=0 $ matches xr1
+xr3 r2 fb VSS rppd w=1u l=11.5u b=0 $ matches xr1
+xr4 fb r4 VSS rppd w=1u l=11.5u b=0 $ matches xr1
+xr5 r4 r5 VSS rppd w=1u l=11.5u b=0 $ matches xr1
+xr6 r5 r6 VSS rppd w=1u l=11.5u b=0 $ matches xr1
+xr7 r6 rf VSS rppd w=1u l=11.5u b=0 $ matches xr1
 xrf rf en VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=22.12u pd=1.52u $ footer, about 2 mV at 50 uA
 .ends lo_supply
