@@ -17,6 +17,7 @@ module enables (
 
   logic valid;
   logic mon_en, gm_on, sw_on, lo_on, gm_off, sw_off, lo_hold, lo_phase;
+  logic lo_en;
 
   // Record the first load strobe after TRSTN rises
   always_ff @(posedge tle or negedge trstn) begin
@@ -29,13 +30,19 @@ module enables (
   // Gate the word until then
   assign {lo_phase, lo_hold, sw_off, gm_off, lo_on, sw_on, gm_on, mon_en} = valid ? word : 8'h00;
 
-  // Block enables
+  // Block enables, as the top netlist's enable cells form them
   assign gm_run   = (en | gm_on) & ~gm_off;
   assign sw_run   = (en | sw_on) & ~sw_off;
   assign lo_run   = (en | lo_on) & ~lo_hold;
   assign hold_a   = lo_hold & ~lo_phase;
   assign hold_b   = lo_hold & lo_phase;
-  assign mon_run  = mon_en;
-  assign bias_run = gm_run | sw_run | mon_run;
+
+  // The LO chain is on while it runs or holds, and the bias whenever any block is on
+  assign lo_en    = en | lo_on | lo_hold;
+  assign bias_run = gm_run | sw_run | mon_en | lo_en;
+
+  // The monitor's replica takes its cascode gate from the transconductor, so MON is
+  // driven only while the transconductor runs as well
+  assign mon_run  = mon_en & gm_run;
 
 endmodule

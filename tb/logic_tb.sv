@@ -288,10 +288,17 @@ module logic_tb;
     // Monitor
     load_word(8'h00);
     verify("word 0x00, EN low", "");
+    // MON is driven while the transconductor runs, by EN or by gm_on
     load_word(8'h01);
-    verify("mon_en, EN low", "mon bias");
+    verify("mon_en, EN low", "bias");
     en = 1'b1;
     verify("mon_en, EN high", "gm sw lo mon bias");
+    load_word(8'h11);
+    verify("mon_en with gm_off, EN high", "sw lo bias");
+    en = 1'b0;
+    load_word(8'h03);
+    verify("mon_en with gm_on, EN low", "gm mon bias");
+    en = 1'b1;
     load_word(8'h00);
     verify("word 0x00, EN high", "gm sw lo bias");
 
@@ -302,7 +309,7 @@ module logic_tb;
     load_word(8'h04);
     verify("sw_on alone, EN low", "sw bias");
     load_word(8'h08);
-    verify("lo_on alone, EN low", "lo");
+    verify("lo_on alone, EN low", "lo bias");
     load_word(8'h0c);
     verify("sw_on and lo_on, EN low", "sw lo bias");
     load_word(8'h0e);
@@ -319,7 +326,7 @@ module logic_tb;
     load_word(8'h20);
     verify("sw_off, EN high", "gm lo bias");
     load_word(8'h30);
-    verify("gm_off and sw_off, EN high", "lo");
+    verify("gm_off and sw_off, EN high", "lo bias");
     en = 1'b0;
     load_word(8'h1e);
     verify("gm_on and gm_off with sw_on and lo_on, EN low", "sw lo bias");
@@ -340,11 +347,11 @@ module logic_tb;
     load_word(8'hc6);
     verify("lo_hold and lo_phase with gm_on and sw_on, EN low", "gm sw hold_b bias");
     load_word(8'h48);
-    verify("lo_hold against lo_on, EN low", "hold_a");
+    verify("lo_hold against lo_on, EN low", "hold_a bias");
 
     // TRSTN low clears the word
     load_word(8'h01);
-    verify("mon_en before TRSTN falls, EN low", "mon bias");
+    verify("mon_en before TRSTN falls, EN low", "bias");
     trstn = 1'b0;
     verify("TRSTN low after mon_en, EN low", "");
 
@@ -353,7 +360,7 @@ module logic_tb;
     power_word(8'h01);
     verify("TLE while TRSTN low, word 0x01 at power-up", "");
     load_word(8'h01);
-    verify("mon_en loaded after TRSTN rose again", "mon bias");
+    verify("mon_en loaded after TRSTN rose again", "bias");
 
     $display("logic_tb complete");
     $display("checks = %0d", checks);
