@@ -52,7 +52,7 @@ The figures come from the clean-clone `.ci/run` of commit 64f4272 on 2026-12-24 
 | power, LO buffers included | at most 12.5 mW | extracted | 7.34 |  |  |  | yes |
 | iip3, referred to 100 ohm | at least -12 dBm | model | -2.73 | -0.13 | -1.79 | -4.04 | yes |
 | model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.080 | 0.075 | 0.097 | 0.053 | yes |
-| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.41 | 0.48 | 0.15 | 0.05 | yes |
+| monitor, magnitude of predicted less transistor gain | at most 1.5 dB | extracted | 0.41 | 0.48 | 0.15 | 0.05 | yes |
 | monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 0.82 (worst) |  |  |  | yes |
 | cmfb_stability, phase margin | at least 45 deg | schematic | 51.9 | 55.6 | 58.0 | 50.5 | yes |
 | bias_startup | at most 150 ns | schematic | 10.4 | 11.8 | 16.9 | 10.1 | yes |
@@ -63,6 +63,8 @@ The figures come from the clean-clone `.ci/run` of commit 64f4272 on 2026-12-24 
 | flow_slack_fast, worst slack | at least 0 ns | logic | 0.101 | | | | yes |
 | nf_dsb, DSB noise figure (stretch, estimate) | at most 14 dB | extracted | 13.06 | 13.07 | 14.19 | 13.13 | no (stretch) |
 | gain_stretch (stretch) | at least 10 dB | extracted | 12.17 |  |  |  | yes |
+
+The model's IIP3 was compared with the transistor circuit at tt only. At tt, ss_cold and ss_hot the circuit's two-tone IIP3 is lower than the model's, and at ff_hot higher, so the corner figures are the model's and not the circuit's. The transistor two-tone run at tt (`make two-tone`, doc/two_tone.md, commit 71f388b) gives -4.05 dBm against the model's -3.18 dBm.
 
 The project's own rows, from the same run, all met except rail_droop (listed):
 
@@ -127,7 +129,7 @@ The active power at ff_hot is held by the project row power_ff_hot to the specif
 
 The test word is checked in Icarus around the real-number model. `model/giefoldmixer_model.sv` instantiates ctrl (`rtl/ctrl.sv`, reset by TRSTN), the always-on enables of the top netlist (`model/enables.sv`) and the signal path (`model/mixer_signal.sv`), and passes its parameters down to the signal path.
 
-`make logic` (the command bench `logic`) compiles three testbenches with `iverilog -g2012` and runs them. `tb/defaults_tb.sv` checks that each parameter default of the top equals that of the signal path, so that the top passes down nothing but the signal path's own figures unless it is told otherwise. `tb/logic_tb.sv` drives the model's pins as a tester would. It raises TRSTN, sets EN, shifts each word in on TDI at a 100 ns TCK and loads it with TLE, while RF at 2.441 GHz (-30 dBm from 100 ohm) and the LO at 2.44 GHz run. After each of 31 states it checks every enable and the model's outputs. The states cover the monitor on and off, each block forced on against EN low and forced off against EN high and against its own on bit, the LO hold in both phases with and without EN, a word ignored until the first TLE after TRSTN rises, a TLE while TRSTN is low, and a word that powers up at a value of its own. The bench prints `failures`, the number of failed checks of both testbenches (340 and 11).
+`make logic` (the command bench `logic`) compiles three testbenches with `iverilog -g2012` and runs them. `tb/defaults_tb.sv` checks that each parameter default of the top equals that of the signal path, so that the top passes down nothing but the signal path's own figures unless it is told otherwise. `tb/logic_tb.sv` drives the model's pins as a tester would. It raises TRSTN, sets EN, shifts each word in on TDI at a 100 ns TCK and loads it with TLE, while RF at 2.441 GHz (-30 dBm from 100 ohm) and the LO at 2.44 GHz run. After each of 34 states it checks every enable and the model's outputs. The states cover the monitor on and off, MON driven only while the transconductor runs, each block forced on against EN low and forced off against EN high and against its own on bit, the LO hold in both phases with and without EN, a word ignored until the first TLE after TRSTN rises, a TLE while TRSTN is low, and a word that powers up at a value of its own. The bench prints `failures`, the number of failed checks of both testbenches, which ran 361 and 11 checks with none failed in `make logic` at commit 876d86f.
 
 | check | passes when |
 |---|---|
@@ -162,7 +164,7 @@ Two commands cover normal use. `make conversion CORNER=ss_hot` runs one bench at
 
 A bench run leaves its deck, log and data in `build/signoff/giefoldmixer.sim.BENCH/spec/BENCH/CORNER/`, and `signoff run signoff/NAME.toml` leaves `build/signoff/NAME/report.json` with `spec/table.md` and `spec/values.csv`. The layout is drawn into `build/gds/mixer_core.gds` by `make layout`, and `doc/mixer_core_layout.png`, with axes in um, by `make layout-png`. Each drawn cell has its own script `layout/CELL.py` on the shared helpers of `layout/draw.py` and is named in `LAYOUT_CELLS` in the Makefile, which gives it both targets.
 
-The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over the last 80 ns of a 120 ns run from the operating point. The IF is first averaged over one LO period, so that the LO feed-through drops out, and its 25 MHz amplitude is then fitted over two whole IF periods, with the RF fitted over the whole RF periods of the same span. It is taken without trim.
+The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, in dB, with RF at 2.465 GHz and -30 dBm from 100 ohm, the LO at 0.3 V peak a pin from 50 ohm, the IF into 2 kohm in parallel with 0.5 pF, over the last 80 ns of a 120 ns run from the operating point. Input powers are the differential pin voltage referred to 100 ohm, P = V^2/(2 x 100 ohm) for a peak amplitude V at RFP-RFN. Because the input is high-impedance, the available power of the 100 ohm source is 6 dB lower. The IF is first averaged over one LO period, so that the LO feed-through drops out, and its 25 MHz amplitude is then fitted over two whole IF periods, with the RF fitted over the whole RF periods of the same span. It is taken without trim.
 
 ## Using the project
 
@@ -224,4 +226,4 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 
 ## Limitations
 
-The monitor predicts the gain from R_mon alone, which follows the transconductor's gm. It holds because the LO drivers' rail keeps the quad switches saturated, so the circuit's own shunt of the IF, through the common-gate pair, stays between 5.9 and 9.3 kohm over the corners with the quad held (`signoff sim ... if_impedance` at every corner on the circuit of commit 64f4272). That bench holds the quad with the LO static, where the rail sits 15 to 26 mV above its running level (lo_rail). The rail is held at 7/4 of the 0.6 V reference, so it follows the reference's spread: at ss and 1.08 V it sits in dropout at the supply less the pass device's drop, at the fast crossings it falls below its 1.00 V window, and with 1.32 V at ss and -40 C it reaches the top of its window (listed). It droops 52 to 180 mV when the LO starts and settles within 5 mV in 18 to 37 ns (listed as rail_droop). The LO chain draws 2.3 mA at tt against the plan's 1.6 mA (see Current budget). The rail's level trades gain against the stack's headroom, which is 11.3 mV at ff_hot at the LO peak and 3.4 to 9.4 mV at three fast crossings. In the whole circuit the LO phases cross 15.3 deg from antiphase at ff_hot (listed). At the crossings the running IF common mode misses the project's 30 mV at ff, 1.08 V, 85 C, at ff, 1.32 V, -40 C and at ss, 1.32 V, -40 C (doc/crossings.md, listed). Under mismatch the running IF common mode spreads with a sigma of 15 mV (doc/monitor_samples.md, listed). The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. lo_buffer and lo_supply are not drawn yet. Every open item stands in `signoff/pending` with its reason.
+The monitor predicts the gain from R_mon alone, which follows the transconductor's gm. It holds because the LO drivers' rail keeps the quad switches saturated, so the circuit's own shunt of the IF, through the common-gate pair, stays between 5.9 and 9.3 kohm over the corners with the quad held (`signoff sim ... if_impedance` at every corner on the circuit of commit 64f4272). That bench holds the quad with the LO static, where the rail sits 15 to 26 mV above its running level (lo_rail). The rail is held at 7/4 of the 0.6 V reference, so it follows the reference's spread: at ss and 1.08 V it sits in dropout at the supply less the pass device's drop, at the fast crossings it falls below its 1.00 V window, and with 1.32 V at ss and -40 C it reaches the top of its window (listed). It droops 52 to 180 mV when the LO starts and settles within 5 mV in 18 to 37 ns (listed as rail_droop). The LO chain draws 2.3 mA at tt against the plan's 1.6 mA (see Current budget). The rail's level trades gain against the stack's headroom, which is 11.3 mV at ff_hot at the LO peak and 3.4 to 9.4 mV at three fast crossings. In the whole circuit the LO phases cross 15.3 deg from antiphase at ff_hot (listed). At the crossings the running IF common mode misses the project's 30 mV at ff, 1.08 V, 85 C, at ff, 1.32 V, -40 C and at ss, 1.32 V, -40 C (doc/crossings.md, listed). It also misses 30 mV at ff, 1.08 V, -40 C, at tt, 1.08 V, -40 C and at ss, 1.32 V, 85 C, which make crossings does not run. Under mismatch the running IF common mode spreads with a sigma of 15 mV (doc/monitor_samples.md, listed). The transformer is a behavioural model, and the coupling of its half windings (0.5) is assumed. The noise figure is an estimate from `.noise` with the quad held static, because ngspice has no periodic noise analysis, and it misses the stretch goal at ss_hot. lo_buffer and lo_supply are not drawn yet. Every open item stands in `signoff/pending` with its reason.

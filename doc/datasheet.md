@@ -15,6 +15,8 @@ A cascoded pseudo-differential common-source transconductor drives the centre-ta
 | IF load | 2 kohm in parallel with 0.5 pF, differential |
 | IF common mode | 0.6 V, held on chip |
 
+Input powers are the differential pin voltage referred to 100 ohm, P = V^2/(2 x 100 ohm) for a peak amplitude V at RFP-RFN. Because the input is high-impedance, the available power of the 100 ohm source is 6 dB lower.
+
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Resistors and capacitors are at their worst case beside the slow transistors and at their best case beside the fast ones.
 
 ## Pins
@@ -25,8 +27,8 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 | RFP, RFN | input | RF from a 100 ohm differential source |
 | LOP, LON | input | LO, 0.3 V peak a pin from 50 ohm |
 | IFP, IFN | output | differential IF, common mode 0.6 V |
-| EN | input | static enable, high is on; low is power-down with the LO buffers held static |
-| MON | output | monitor voltage across an rppd resistor, driven only when the test word asks for it |
+| EN | input | static enable, high is on; low is power-down with the LO buffers held static. Hold EN low until VDD is up. The wake-up time holds from the rise of EN; with EN tied to VDD the gain settles more slowly after the supply ramp. |
+| MON | output | monitor voltage across an rppd resistor; driven when the test word's mon_en is set and the transconductor runs (EN high or gm_on) |
 | TCK, TDI, TLE | input | test-word clock, data and load strobe, weak pull-down |
 | TRSTN | input | test-word reset and supply, weak pull-down; leave it open in the application |
 
@@ -44,7 +46,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 64f4272 on 202
 | power, LO buffers included | at most 12.5 mW | extracted | 7.34 |  |  |  | yes |
 | iip3, referred to 100 ohm | at least -12 dBm | model | -2.73 | -0.13 | -1.79 | -4.04 | yes |
 | model_gain, model less transistor gain | at most 0.5 dB | model, extracted | 0.080 | 0.075 | 0.097 | 0.053 | yes |
-| monitor, predicted less transistor gain | at most 1.5 dB | extracted | 0.41 | 0.48 | 0.15 | 0.05 | yes |
+| monitor, magnitude of predicted less transistor gain | at most 1.5 dB | extracted | 0.41 | 0.48 | 0.15 | 0.05 | yes |
 | monitor_mismatch, 10 samples at tt | at most 1.5 dB | extracted | 0.82 (worst) |  |  |  | yes |
 | cmfb_stability, phase margin | at least 45 deg | schematic | 51.9 | 55.6 | 58.0 | 50.5 | yes |
 | bias_startup | at most 150 ns | schematic | 10.4 | 11.8 | 16.9 | 10.1 | yes |
@@ -140,7 +142,7 @@ The test word is an 8-bit serial register for production test. TDI shifts in on 
 
 | bit | name | function |
 |---|---|---|
-| 0 | mon_en | monitor on, MON driven |
+| 0 | mon_en | monitor on; MON is driven while the transconductor runs (EN high or gm_on) |
 | 1 | gm_on | force the transconductor on |
 | 2 | sw_on | force buffer, quad, loads and common-mode loop on |
 | 3 | lo_on | force the LO buffers on |
@@ -157,4 +159,4 @@ With mon_en set and EN high, MON carries the current of a 1:4 replica of one tra
 
 ## How the figures are made
 
-The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, with RF at 2.465 GHz and -30 dBm from 100 ohm. It is taken over the last 80 ns of a 120 ns run that starts from the operating point, after the IF is averaged over one LO period, and without trim. The wake-up time runs from EN until the IF envelope stays within 1 dB of the final amplitude, which a second run from the operating point with EN high provides. IIP3 comes from the real-number model (`model/mixer_signal.sv`) with parameters fitted to block runs at each corner, after a check of the 3:1 slope over -40 to -30 dBm. A transistor two-tone run at tt gives -4.05 dBm against the model's -3.18 dBm (`make two-tone`, doc/two_tone.md, commit 71f388b).
+The conversion gain is the amplitude of the differential IF at 25 MHz over that of the differential RF at the pins, with RF at 2.465 GHz and -30 dBm from 100 ohm, in the input-power convention of Operating conditions. It is taken over the last 80 ns of a 120 ns run that starts from the operating point, after the IF is averaged over one LO period, and without trim. The wake-up time runs from EN until the IF envelope stays within 1 dB of the final amplitude, which a second run from the operating point with EN high provides. IIP3 comes from the real-number model (`model/mixer_signal.sv`) with parameters fitted to block runs at each corner, after a check of the 3:1 slope over -40 to -30 dBm. A transistor two-tone run at tt gives -4.05 dBm against the model's -3.18 dBm (`make two-tone`, doc/two_tone.md, commit 71f388b). The model's IIP3 was compared with the transistor circuit at tt only. At tt, ss_cold and ss_hot the circuit's two-tone IIP3 is lower than the model's, and at ff_hot higher, so the corner figures are the model's and not the circuit's.
