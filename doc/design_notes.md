@@ -223,3 +223,5 @@ These entries come from the runs made while the slow corners were closed. Each n
 **The running IF common mode spread widely under mismatch (make monitor-samples, commit 9ef2f1e).** Over 30 samples at tt it sat at -24.9 mV from 0.6 V with a sigma of 36.2 mV and a worst case of -114.6 mV. Sixteen samples of a scratch copy of opcheck at tt that also read vref put 21.9 mV of the 22.9 mV sigma in vref itself and 6.3 mV in the loop's own input. Runs of bias_block with 12 samples, with the mismatch of one group of devices switched off at a time (mm_ok=0 in a scratch copy), traced the 27 mV sigma of vref first to the constant-gm core, whose 0.6 um by 0.13 um pair has about 15 mV of threshold offset and moves the constant-gm share of vref and the current of xm11 into the threshold reference, and then in about equal parts to xm22 and xm23, xm12, xm14 and xm15, and xm3 with xm11. The resistors are not the cause (0.3% at one sigma for a 0.5 um rppd, 40 draws of a scratch deck). The core pair, the pg mirror with its copies and xm12 now have four times their gate area at the same W/L, and xr3, xm22, xm23 and xr4 were reset so that the currents and vref keep their corner values. vref now spreads by 13 mV (bias_block, 12 samples), the IF common mode of the same 16 opcheck samples by 10.3 mV, and make monitor-samples (commit 672ba37) gives a sigma of 15.9 mV and a worst case of -64.6 mV, with a gain sigma of 0.49 dB instead of 0.67 dB and a worst monitor error of 1.05 dB instead of 1.30 dB. Widening the z mirror as well (every copy of xm14 at 1 um) lowered the sigma a little more but slowed the bias wake-up from 24 to 71 ns, so it was not kept.
 
 **The longer constant-gm core moved vref at the crossings (make crossings, commit 672ba37).** A core of 0.52 um devices no longer rises at ff as the 0.13 um core did, so its share no longer offsets the fall of the threshold share at ff. With the two shares set at the four corners, vref runs from 0.565 V at ff, 1.32 V, -40 C to 0.631 V at ss, 1.08 V, -40 C with low-end passives (0.562 to 0.626 V before), the running IF common mode at ff, 1.32 V, -40 C reads -45.7 mV (listed), and the miss at ff, 1.08 V, 85 C is mended (-19.3 mV). A fit of the two shares to all nine conditions, computed from bias_block runs, leaves at least 27 mV either side of 0.6 V, and a third share from the supply (a 750 kohm rppd from VDD) brings that to 22 mV. Neither was kept, because the common-mode loop's own offset spans -27 to +14 mV over the same conditions and is as large.
+
+**The model drove MON with the transconductor off and left the bias off in the LO-only states (make logic, commit 876d86f).** The model's enables followed the test word's table rather than the top netlist: mon_run followed mon_en alone, while the monitor's replica takes its cascode gate from the transconductor's vcas, which is low while the transconductor is off, so in the circuit MON stays near 0 V with word 0x01 and EN low; and bias_run left out the LO chain's enable, which the enable cells include since the F5 change. The model now runs the monitor on mon_en with the transconductor's enable and the bias on any block, and the logic bench expects MON at 0 V with mon_en and the transconductor off.
